@@ -5,7 +5,10 @@ rodeye-pair drift of the trimmed offset from 0 to 70 C, trimmed at 27 C and held
 .include build/logic/trim_logic_verilator.inc
 * ngspice cuts trtol to 1 for every device once XSPICE parts are present, which triples the
 * time points of the clocked runs. xtrtol keeps the default of 7.
-.option method=gear reltol=1e-4 itl1=500 xtrtol=7
+* The latch nodes hold a few fC, so the default charge tolerance of 10 fC sets the step
+* through every decision. 100 fC cuts the time points by 40% and moves the trimmed residual
+* at tt by 20 nV.
+.option method=gear reltol=1e-4 itl1=500 xtrtol=7 chgtol=1e-13
 
 .include include/trim_stimulus.inc
 
@@ -19,13 +22,13 @@ optran 1 1 1 0 0 0
 * Trim at 27 C
 option temp=27
 save v(out_a) v(out_b) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(vdd)
-tran 10u 21m 0 10u
-meas tran b4 find v(code4) at=20.9m
-meas tran b3 find v(code3) at=20.9m
-meas tran b2 find v(code2) at=20.9m
-meas tran b1 find v(code1) at=20.9m
-meas tran b0 find v(code0) at=20.9m
-meas tran vsup find v(vdd) at=20.9m
+tran 10u 11m 0 10u
+meas tran b4 find v(code4) at=10.9m
+meas tran b3 find v(code3) at=10.9m
+meas tran b2 find v(code2) at=10.9m
+meas tran b1 find v(code1) at=10.9m
+meas tran b0 find v(code0) at=10.9m
+meas tran vsup find v(vdd) at=10.9m
 let code = 16 * (b4 gt 0.6) + 8 * (b3 gt 0.6) + 4 * (b2 gt 0.6) + 2 * (b1 gt 0.6) + (b0 gt 0.6)
 echo "code = $&code"
 

@@ -1,14 +1,4 @@
-* Five-bit binary-weighted current trim DAC, 31 unit sources and one half-size source
-
-* Unit source, 20 um2 for a 1.6 % current sigma, so the carry step stays within a quarter LSB at three sigma
-.subckt trim_dac_unit vdd vbd src
-xms src vbd vdd vdd sg13_lv_pmos w=2u l=10u
-.ends trim_dac_unit
-
-* Half-size source, same length so that it tracks the units
-.subckt trim_dac_half vdd vbd src
-xms src vbd vdd vdd sg13_lv_pmos w=1u l=10u
-.ends trim_dac_half
+* Five-bit binary-weighted current trim DAC with a half-unit source
 
 * Steering pair, to tapo while sel is low and to tapd while selb is low
 * Minimum length keeps the junctions on the buffer nodes small
@@ -35,39 +25,18 @@ xi3 vdd vss trim3 sel3 trim_dac_inv
 xi4 vdd vss trim4 sel4 trim_dac_inv
 xih vdd vss half selh trim_dac_inv
 
-* Sources, each its own instance so that each draws its own mismatch
-xu0_1 vdd vbd src0 trim_dac_unit
-xu1_1 vdd vbd src1 trim_dac_unit
-xu1_2 vdd vbd src1 trim_dac_unit
-xu2_1 vdd vbd src2 trim_dac_unit
-xu2_2 vdd vbd src2 trim_dac_unit
-xu2_3 vdd vbd src2 trim_dac_unit
-xu2_4 vdd vbd src2 trim_dac_unit
-xu3_1 vdd vbd src3 trim_dac_unit
-xu3_2 vdd vbd src3 trim_dac_unit
-xu3_3 vdd vbd src3 trim_dac_unit
-xu3_4 vdd vbd src3 trim_dac_unit
-xu3_5 vdd vbd src3 trim_dac_unit
-xu3_6 vdd vbd src3 trim_dac_unit
-xu3_7 vdd vbd src3 trim_dac_unit
-xu3_8 vdd vbd src3 trim_dac_unit
-xu4_1 vdd vbd src4 trim_dac_unit
-xu4_2 vdd vbd src4 trim_dac_unit
-xu4_3 vdd vbd src4 trim_dac_unit
-xu4_4 vdd vbd src4 trim_dac_unit
-xu4_5 vdd vbd src4 trim_dac_unit
-xu4_6 vdd vbd src4 trim_dac_unit
-xu4_7 vdd vbd src4 trim_dac_unit
-xu4_8 vdd vbd src4 trim_dac_unit
-xu4_9 vdd vbd src4 trim_dac_unit
-xu4_10 vdd vbd src4 trim_dac_unit
-xu4_11 vdd vbd src4 trim_dac_unit
-xu4_12 vdd vbd src4 trim_dac_unit
-xu4_13 vdd vbd src4 trim_dac_unit
-xu4_14 vdd vbd src4 trim_dac_unit
-xu4_15 vdd vbd src4 trim_dac_unit
-xu4_16 vdd vbd src4 trim_dac_unit
-xuh vdd vbd srch trim_dac_half
+* Bit sources, each one instance of the 2/10 unit with m set to its weight. The unit's
+* 20 um2 gives a 1.6 % current sigma, which keeps the carry step within a quarter LSB at three
+* sigma. Keep the unit's width and use m, because a single wide device has a different
+* narrow-width threshold and breaks the ratio to the vbd diode. The kit divides the mismatch
+* sigma by sqrt(m), so each bit draws once with the sigma of its area. The half unit has the
+* same length, so that it tracks.
+xu0 src0 vbd vdd vdd sg13_lv_pmos w=2u l=10u m=1
+xu1 src1 vbd vdd vdd sg13_lv_pmos w=2u l=10u m=2
+xu2 src2 vbd vdd vdd sg13_lv_pmos w=2u l=10u m=4
+xu3 src3 vbd vdd vdd sg13_lv_pmos w=2u l=10u m=8
+xu4 src4 vbd vdd vdd sg13_lv_pmos w=2u l=10u m=16
+xuh srch vbd vdd vdd sg13_lv_pmos w=1u l=10u m=1
 
 * One steering pair for each bit
 xs0 vdd src0 tapd tapo sel0 trim0 trim_dac_steer

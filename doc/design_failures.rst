@@ -59,6 +59,17 @@ current, from the inverse narrow-width effect and from drain-voltage dependence 
 version of the bias cell, tt and ff_hot). Fix: every ratio in the bias cell is a whole
 number of identical long units.
 
+DAC bit as one wide device
+--------------------------
+
+To cut the device count of the trim runs we first drew each DAC bit as one pMOS of the bit's
+total width (up to 32 x 10 um). The dac bench at tt then read a span of -21.9 to +8.4 mV and a
+carry step of -13.8 LSB, because a wide device has a different narrow-width threshold from
+the 2 um unit and the vbd diode, so the bits no longer carried 1, 2, 4, 8 and 16 units of
+current. Fix: each bit is one instance of the 2 um unit with m set to its weight. The kit
+divides the mismatch sigma by the square root of m, so each bit still draws once with the
+sigma of its area, and the dac bench reads -26.1 to +26.2 mV at tt again.
+
 Adaptive element
 ----------------
 

@@ -70,9 +70,9 @@ Findings of the first review
    * - 9
      - CPU time of the whole check.
      - medium
-     - One trim run takes 236 s of CPU at tt, and the whole check 1631 s on 8 cores. The DAC
-       steers each bit through one switch pair to keep the device count down, and the clocked
-       benches set xtrtol.
+     - The DAC steers each bit through one switch pair, and each bit is one instance of the
+       unit with m set to its weight. VOTES is 7, the smallest count that the noise bench
+       supports. The clocked benches set xtrtol and a charge tolerance of 100 fC.
      - CPU times in the README
    * - 10
      - Step at ss_cold near 15 mV.
@@ -102,8 +102,11 @@ Cases of the second review
      - The averaged code errs by a whole LSB, and with noise the residual passes 2 mV.
      - medium
      - A half-size DAC cell, switched by trim_ctrl's half output in search 2 only, makes the
-       average round to nearest. The .noise estimate with photodiode shot noise is not built.
-     - trim row; noise estimate: not yet built (pending)
+       average round to nearest. The noise bench sets VOTES to 7, so that the noise above
+       60 Hz moves the code by a quarter LSB at most at one sigma. The noise below 60 Hz,
+       0.69 mV rms at tt, stays in the code whatever the votes.
+     - trim row; noise bench at every corner (signoff sim ... noise); a trim with seeded
+       photodiode noise is not yet built (pending)
    * - 3
      - A leakage budget that meets 70 C leaves no headroom at ss_cold.
      - high

@@ -23,14 +23,14 @@ The trim controller (rtl/trim_ctrl.sv) trims the offset between out_a and out_b 
 
 | Parameter | Default | Function |
 |---|---|---|
-| VOTES | 15 | comparator decisions per bit, odd |
+| VOTES | 7 | comparator decisions per bit, odd, chosen from the noise below |
 | HIGH_MEANS_CLEAR | 1 | cmp_out = 1 with swap low means the code is too high |
 
 After reset every output is 0, trim included.
 
 ## Operation
 
-A rising edge of start passes a two-flop synchroniser and an edge detector. It clears done and fault, sets trim to 16 and starts the wait of 2^wait_exp clocks, which lets the adaptive nodes settle. Benches use wait_exp = 0.
+A rising edge of start passes a two-flop synchroniser and an edge detector. It clears done and fault, sets trim to 16 and starts the wait of 2^wait_exp clocks, which lets the adaptive nodes settle. The trim benches use wait_exp = 3.
 
 Search 1 runs with swap low, MSB first. For each bit we set the trial code, leave one clock for settling and then pulse cmp_clk VOTES times, one decision a clock. If the majority of cmp_out is 1 the code is too high and the bit is cleared, otherwise it is kept. Search 2 repeats this with swap and half high and the decision inverted, since a 1 now means that out_b is above out_a.
 
@@ -66,7 +66,21 @@ We count clocks from the first rising clk edge after start rises.
 | two searches of 5 bits | 10 (VOTES + 1) |
 | total | 3 + 2^wait_exp + 10 (VOTES + 1) |
 
-At VOTES = 15 and wait_exp = 0 done rises 164 clocks (16.4 ms) after start, with 150 cmp_clk pulses.
+At VOTES = 7 and wait_exp = 3 done rises 91 clocks (9.1 ms) after start, with 70 cmp_clk pulses. The trim bench at tt reads done 9.35 ms into the run, 9.05 ms after its start pulse.
+
+## Number of votes
+
+The noise bench (benches/noise.sp) runs .noise on out_a − out_b at the comparator input with 1 nA on both pixels and each photodiode's shot noise of 2qI added, since the bench's current source is silent. It also prints the LSB of the 15 to 16 step, the smallest step near the balance point. We split the noise at 60 Hz. The part above changes from one decision to the next and is averaged by the votes. The part below stays nearly constant over the 9 ms of a trim, so it shifts every decision of both searches alike.
+
+| Corner | LSB (mV) | Noise, 0.01 Hz to 10 MHz (mV rms) | Below 60 Hz (mV rms) | Above 60 Hz (mV rms) | Votes needed |
+|---|---|---|---|---|---|
+| tt | 1.50 | 1.30 | 0.69 | 1.10 | 6.8 |
+| ss_cold | 1.60 | 1.22 | 0.69 | 1.01 | 5.0 |
+| ff_hot | 1.83 | 0.95 | 0.37 | 0.87 | 2.9 |
+
+Near the balance point a majority of N decisions, each with Gaussian noise of sigma σ, decides like one decision with σ √(π/2N). The rounded mean of the two searches divides that by √2. For the fast noise to move the code by less than a quarter LSB at one sigma, N must be at least 4π (σ/LSB)². tt needs 6.8, so VOTES is 7, which gives 0.25 LSB there. The figures come from `signoff sim signoff/rodeye_pair.toml noise --corner C --samples 0` on the schematic at each corner.
+
+The part below 60 Hz is 0.69 mV rms (0.46 LSB) at tt and no number of votes reduces it, because the trim stores the noise of its own moment in the code. It is the largest noise term of the trimmed offset. Its main sources at tt are the flicker noise of the two receptor loads (0.51 mV each over the whole band) and of Mn and Mfb, with the channel shot noise of Mfb (0.35 mV each). The comparator's own noise is not in the .noise run, because the clocked latch has no small-signal operating point. The votes also set the CPU time of every whole-circuit trim, about 155 s at tt on the present machine against 378 s with 15 votes and one instance per DAC unit.
 
 ## Co-simulation
 
