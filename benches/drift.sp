@@ -5,10 +5,7 @@ rodeye-pair drift of the trimmed offset from 0 to 70 C, trimmed at 27 C and held
 .include build/logic/trim_logic_verilator.inc
 * ngspice cuts trtol to 1 for every device once XSPICE parts are present, which triples the
 * time points of the clocked runs. xtrtol keeps the default of 7.
-* The latch nodes hold a few fC, so the default charge tolerance of 10 fC sets the step
-* through every decision. 100 fC cuts the time points by 40% and moves the trimmed residual
-* at tt by 20 nV.
-.option method=gear reltol=1e-4 itl1=500 xtrtol=7 chgtol=1e-13
+.option method=gear reltol=1e-4 itl1=500 xtrtol=7
 
 .include include/trim_stimulus.inc
 

@@ -70,6 +70,16 @@ current. Fix: each bit is one instance of the 2 um unit with m set to its weight
 divides the mismatch sigma by the square root of m, so each bit still draws once with the
 sigma of its area, and the dac bench reads -26.1 to +26.2 mV at tt again.
 
+Charge tolerance of the clocked benches
+---------------------------------------
+
+To shorten the whole-circuit trims we raised ngspice's charge tolerance from 10 fC to 100 fC,
+which cut the time points of a trim by 40% at tt and left its residual within 20 nV. Under
+.ci/run on commit e52a597 two of the 30 trim samples (tt sample 9, ff_hot sample 4) then
+stopped with "timestep too small" at a clock edge, and itl4 = 50 did not help. With the
+default tolerance the tt sample completes (code 2, 0.69 mV). Fix: the trim and drift benches
+keep the default charge tolerance, and the run time comes from fewer votes and DAC devices.
+
 Adaptive element
 ----------------
 

@@ -72,7 +72,7 @@ Findings of the first review
      - medium
      - The DAC steers each bit through one switch pair, and each bit is one instance of the
        unit with m set to its weight. VOTES is 7, the smallest count that the noise bench
-       supports. The clocked benches set xtrtol and a charge tolerance of 100 fC.
+       supports. The clocked benches set xtrtol.
      - CPU times in the README
    * - 10
      - Step at ss_cold near 15 mV.
