@@ -3,10 +3,12 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/rodeye_pair.toml
+CROSSED_RUNS ?= build/crossed/runs
+POWERUP_RUNS ?= build/powerup
 
 include mk/logic.mk
 
-.PHONY: all test trim leak comparator signoff clean
+.PHONY: all test trim leak levels noise comparator crossed powerup signoff clean
 
 all: logic
 
@@ -21,8 +23,23 @@ trim: all
 leak: all
 	$(SIGNOFF) sim $(CONFIG) leak
 
+levels: all
+	$(SIGNOFF) sim $(CONFIG) levels
+
+noise: all
+	$(SIGNOFF) sim $(CONFIG) noise
+
 comparator: all
 	$(SIGNOFF) sim $(CONFIG) comparator
+
+# Each block's short benches at the crossings of process, supply, temperature and capacitors
+# that the specification's ranges allow, one table in build/crossed/table.md
+crossed: all
+	SIGNOFF=$(SIGNOFF) sh benches/crossed.sh $(CROSSED_RUNS)
+
+# Settling of the outputs after power-up at the typical corner, for the trim wait
+powerup: all
+	$(SIGNOFF) sim $(CONFIG) powerup --corner tt --samples 0 --out $(POWERUP_RUNS)
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

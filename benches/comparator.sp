@@ -1,14 +1,19 @@
-rodeye-pair comparator trip point with both buffers attached, in each swap state at codes 0, 15 and 31
+rodeye-pair comparator trip point and kick with both buffers attached, in each swap state at codes 0, 15 and 31
 
 .include include/supply.inc
 .include include/dut.inc
 .option method=gear reltol=1e-4 itl1=500
 
-* Pixel A's photocurrent moves out_a across out_b. The transient gain is about 0.28 V for
-* each factor of e, so sweep = 0.28 * ln(I / 1 nA). Pixel B sits at 1 nA. The sweep starts at
-* zero, so the operating point is the balanced one, steps at 0.1 ms to 6 mV short of the
-* crossing and ramps 12 mV in 20 ms, about 0.06 mV a decision.
-* Pins, each through 1 kOhm as from a logic output, and a 10 kHz clock with 20 ns edges
+* Uniform light, 1 nA on both pixels
+ipa pd_a 0 1n
+cpa pd_a 0 0.5p
+ipb pd_b 0 1n
+cpb pd_b 0 0.5p
+
+* Pins, each through 1 kOhm as from a logic output. The clock comes through a kit buffer, as
+* from the trim controller, because with a resistor the transient stops at a clock edge with
+* a timestep too small.
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 vtrim4 trim4s 0 0
 vtrim3 trim3s 0 0
 vtrim2 trim2s 0 0
@@ -16,7 +21,7 @@ vtrim1 trim1s 0 0
 vtrim0 trim0s 0 0
 vswap swaps 0 0
 vhalf halfs 0 0
-vclk cmp_clks 0 pulse(0 {vdd} 50u 20n 20n 49.98u 100u)
+vclk cmp_clks 0 pulse(0 {vdd} 50u 1n 1n 49.999u 100u)
 rtrim4 trim4s trim4 1k
 rtrim3 trim3s trim3 1k
 rtrim2 trim2s trim2 1k
@@ -24,13 +29,38 @@ rtrim1 trim1s trim1 1k
 rtrim0 trim0s trim0 1k
 rswap swaps swap 1k
 rhalf halfs half 1k
-rclk cmp_clks cmp_clk 1k
+xclk cmp_clk cmp_clks vdd vss sg13g2_buf_1
 
-vsweep sweep 0 pwl(0 0 20m 0)
-bpa pd_a 0 i = 1n * exp(v(sweep) / 0.28)
-cpa pd_a 0 0.5p
-ipb pd_b 0 1n
-cpb pd_b 0 0.5p
+* Equal and opposite currents into out_a and out_b move out_a - out_b by about v(ctrl) mV.
+* They act on the buffer outputs like a finer trim DAC and leave the pixels alone, so the
+* difference settles within a few microseconds and no adaptation is involved. The control
+* sets vgain to the slope measured at each code and vprobe to the offset of the code, so that
+* each run starts from the operating point at a difference near zero. Stepping the difference
+* by the whole offset within the transient moved the trip point by up to 0.4 mV, an error of
+* the simulation at reltol=1e-4.
+vgain gain 0 1n
+vprobe probe 0 0
+bina 0 out_a i = v(gain) * (v(ctrl) + v(probe))
+binb out_b 0 i = v(gain) * (v(ctrl) + v(probe))
+
+* ctrl integrates one step in the window 5 to 15 us after each falling clock edge, well after
+* the decision and 35 us before the next. The trapezoid and the 8 uF give a step of exactly the
+* window's weight. Decision k is taken at 50 us + k 100 us.
+vgate gate 0 pulse(0 1 105u 2u 2u 6u 100u)
+cctrl ctrl 0 8u
+rctrl ctrl 0 1e12
+bctrl 0 ctrl i = v(gate) * (v(sar) * v(pol) * (1 - 2 * v(cmp_out) / v(vdd)) + v(fix))
+
+* The run starts with vprobe at the difference of zero. Decisions 0 to 3 see that static
+* difference and give the kick. After decisions 3 to 10 ctrl takes binary-search steps from
+* 2 mV down to 16 uV toward the trip point, after decision 11 it steps back 20 uV and after
+* decisions 12 to 21 it rises by 4 uV each. The signed steps follow the decision just taken,
+* with vpol +1 for swap low and -1 for swap high.
+vpol pol 0 1
+vsar sar 0 pwl(0 0 360u 0 361u 2 460u 2 461u 1 560u 1 561u 0.5 660u 0.5 661u 0.25 760u 0.25
++ 761u 0.125 860u 0.125 861u 0.0625 960u 0.0625 961u 0.03125 1060u 0.03125 1061u 0.015625
++ 1160u 0.015625 1161u 0)
+vfix fix 0 pwl(0 0 1160u 0 1161u -0.02 1260u -0.02 1261u 0.004 2260u 0.004 2261u 0)
 
 .control
 set num_threads=1
@@ -46,7 +76,6 @@ set supply = "$&vsup"
 foreach code 0 15 31
   * Code pins
   let bits = $code
-  echo "code = $code"
   let b4 = floor(bits / 16)
   let b3 = floor((bits - 16 * b4) / 8)
   let b2 = floor((bits - 16 * b4 - 8 * b3) / 4)
@@ -62,28 +91,76 @@ foreach code 0 15 31
   alter @vtrim2[dc] = $&p2
   alter @vtrim1[dc] = $&p1
   alter @vtrim0[dc] = $&p0
+  alter @vswap[dc] = 0
 
-  * Centre the sweep on the offset at this code
-  alter @vsweep[pwl] = [ 0 0 20m 0 ]
+  * Slope of the injection at this code, and the setting that cancels the offset
+  alter @vgain[dc] = 1n
+  alter @vprobe[dc] = 0
   op
-  let offset = v(out_a) - v(out_b)
-  let low = -offset - 0.006
-  let high = -offset + 0.006
-  alter @vsweep[pwl] = [ 0 0 0.1m 0 0.11m $&low 20m $&high ]
+  let static = v(out_a) - v(out_b)
+  set offset = "$&static"
+  alter @vprobe[dc] = 2
+  op
+  let slope = 1000 * (v(out_a) - v(out_b) - $offset) / 2
+  let gain = 1n / slope
+  let balance = -1000 * $offset
+  alter @vgain[dc] = $&gain
+  alter @vprobe[dc] = $&balance
 
   foreach state 0 1
-    let swapv = $state * $supply
-    alter @vswap[dc] = $&swapv
-    tran 10u 20m 0 10u
+    if $state eq 0
+      set name = straight
+      alter @vswap[dc] = 0
+      alter @vpol[dc] = 1
+    else
+      set name = swapped
+      alter @vswap[dc] = $supply
+      alter @vpol[dc] = -1
+    end
+    save v(out_a) v(out_b) v(cmp_out)
+    tran 10u 2.3m 0 10u
+
+    * Samples every 10 us, so that index i is at 10 i us
+    linearize v(out_a) v(out_b) v(cmp_out)
     let difference = v(out_a) - v(out_b)
+    let decided = v(cmp_out)
+    if length(difference) lt 231
+      echo "error: the transient at code $code, $name, ended early"
+      continue
+    end
+
+    * Kick, the change over the period that follows decision 1
+    let kick_mv = 1000 * (difference[24] - difference[14])
+
+    * Fine scan, decisions 12 to 22. Each decision is read 10 us before its falling clock
+    * edge and the difference it saw 10 us before its rising edge.
     let half_supply = $supply / 2
-    meas tran flip when v(cmp_out) = $&half_supply cross=1 from=2m
-    * The decision that flipped was taken at the last rising clock edge before it
-    let edge = 100u * floor((flip - 50u) / 100u) + 50u
-    meas tran trip find difference at=$&edge
-    let trip_mv = 1000 * trip
-    echo "swap = $state"
-    echo "trip_mv = $&trip_mv"
+    let trip_mv = 0
+    let flips = 0
+    let k = 12
+    while k lt 23
+      let seen = difference[10 * k + 4]
+      let high = decided[10 * k + 9] gt half_supply
+      if k gt 12
+        if high ne previous_high
+          let flips = flips + 1
+          if flips eq 1
+            let trip_mv = 500 * (seen + previous_seen)
+          end
+        end
+      end
+      let previous_high = high
+      let previous_seen = seen
+      let k = k + 1
+    end
+
+    if flips eq 0
+      echo "error: no decision flipped at code $code, $name"
+    else
+      echo "trip_code{$code}_{$name}_mv = $&trip_mv"
+    end
+    echo "flips_code{$code}_{$name} = $&flips"
+    echo "kick_code{$code}_{$name}_mv = $&kick_mv"
   end
 end
 .endc

@@ -5,23 +5,35 @@
 .subckt photoreceptor vdd vss pd src out vbp vfd vbe
 
 * Amplifier
-* Narrow and at the model's maximum length, to raise pd at ff_hot, where the kit's lv nMOS
-* threshold is near zero. 3 um2 for 2.3 mV sigma
-xmn out pd vss vss sg13_lv_nmos w=0.3u l=10u
+* Two narrow devices at the model's maximum length in series, with both gates on pd. The stack
+* raises pd, and with it out, by about 60 mV at ff_hot, where the kit's lv nMOS threshold is
+* lowest and out sets Mn's headroom. 3 um2 in all for 2.3 mV sigma
+xmn1 out pd mn vss sg13_lv_nmos w=0.15u l=10u
+xmn2 mn pd vss vss sg13_lv_nmos w=0.15u l=10u
 * 20 nA load from vbp, long for output resistance
 xml out vbp vdd vdd sg13_lv_pmos w=1u l=4u
 
 * Feedback source follower
-* 3 um2 for 2.3 mV sigma, at W/L 0.12 to lift out by about 36 mV more at ff_hot than W/L 0.33.
-* Devices of 0.15 um width tunnel about 40 fA/um2 into the gate, wider ones a few.
-* The drain sits on vfd, about 0.1 V above fb. A drain at vdd tunnels over 1 pA into fb at ff_hot,
-* and a drain at out leaves Mfb in triode there.
+* 3 um2 for 2.3 mV sigma. At W/L 0.12 fb sits about 60 mV higher at ff_hot than with a wide device,
+* and its channel tunnels 40 to 200 fA out of fb at 10 nA, which the injector outweighs.
+* The drain sits on vfd, so that Mfb's output conductance does not feed out back into pd.
 xmfb vfd fb src vss sg13_lv_nmos w=0.6u l=5u
 
+* Injector
+* A pMOS follower of out holds fd 0.1 to 0.3 V above fb (leak bench, tt), and an nMOS
+* with its gate on fb and its source and drain on fd tunnels through both overlaps into fb. It
+* makes the net leakage flow into fb at 0 and 27 C, where the element's junction is too small to.
+* A few nA are plenty for a follower that drives only the injector's diffusions.
+xmfs fd vbp vdd vdd sg13_lv_pmos w=0.3u l=10u
+xmff vss out fd fd sg13_lv_pmos w=2u l=2u
+* 5 um wide for 10 to 30 fA at ss_cold and 10 nA. Only its gate is on fb.
+xmi fd fb fd vss sg13_lv_nmos w=5u l=0.13u
+
 * Adaptive element
-* One long pMOS with its well on vdd. The body effect holds its channel off at ff_hot, so that
-* at 70 C the element conducts little more than the 130 to 220 fA of junction leakage on its
-* fb diffusion (leak bench).
+* Expansive for current from fb to out, which is the direction of the net leakage. The body
+* effect from the vdd well keeps its zero-bias current at 2 to 70 fA over corners and
+* temperature. Its fb diffusion, reverse biased to the well, passes 100 to 230 fA into fb at 70 C
+* (leak bench), which with the injector sets the adaptation corner.
 xme out vga fb vdd sg13_lv_pmos w=0.15u l=10u
 
 * Element gate bias
@@ -34,8 +46,9 @@ xmk2 k1 vbe k2 vss sg13_lv_nmos w=0.3u l=10u
 xmk3 k2 vbe k3 vss sg13_lv_nmos w=0.3u l=10u
 xmk4 k3 vbe vss vss sg13_lv_nmos w=0.3u l=10u
 
-* Capacitive divider, C_c 10 units and C_g 80 units, A_C = 9 for step margin at ff_hot.
-* C_c is sized for the 70 C junction leakage of the element, which sets the adaptation corner.
+* Capacitive divider, C_c 30 units and C_g 240 units, A_C = 9 for step margin at ff_hot.
+* C_c is sized for the 300 to 400 fA that flow into fb at ff_hot, which set the adaptation corner
+* (at most 0.4 Hz at 1.14 and 1.32 V).
 * Separate 10 x 10 um units, with the bottom plate (MINUS) on fb. The model's 55 mOhm
 * top-plate resistor on a femtoampere node stops the operating point from converging.
 
@@ -49,6 +62,26 @@ xcc7 out fb cap_cmim w=10u l=10u
 xcc8 out fb cap_cmim w=10u l=10u
 xcc9 out fb cap_cmim w=10u l=10u
 xcc10 out fb cap_cmim w=10u l=10u
+xcc11 out fb cap_cmim w=10u l=10u
+xcc12 out fb cap_cmim w=10u l=10u
+xcc13 out fb cap_cmim w=10u l=10u
+xcc14 out fb cap_cmim w=10u l=10u
+xcc15 out fb cap_cmim w=10u l=10u
+xcc16 out fb cap_cmim w=10u l=10u
+xcc17 out fb cap_cmim w=10u l=10u
+xcc18 out fb cap_cmim w=10u l=10u
+xcc19 out fb cap_cmim w=10u l=10u
+xcc20 out fb cap_cmim w=10u l=10u
+xcc21 out fb cap_cmim w=10u l=10u
+xcc22 out fb cap_cmim w=10u l=10u
+xcc23 out fb cap_cmim w=10u l=10u
+xcc24 out fb cap_cmim w=10u l=10u
+xcc25 out fb cap_cmim w=10u l=10u
+xcc26 out fb cap_cmim w=10u l=10u
+xcc27 out fb cap_cmim w=10u l=10u
+xcc28 out fb cap_cmim w=10u l=10u
+xcc29 out fb cap_cmim w=10u l=10u
+xcc30 out fb cap_cmim w=10u l=10u
 xcg1 vss fb cap_cmim w=10u l=10u
 xcg2 vss fb cap_cmim w=10u l=10u
 xcg3 vss fb cap_cmim w=10u l=10u
@@ -129,6 +162,166 @@ xcg77 vss fb cap_cmim w=10u l=10u
 xcg78 vss fb cap_cmim w=10u l=10u
 xcg79 vss fb cap_cmim w=10u l=10u
 xcg80 vss fb cap_cmim w=10u l=10u
+xcg81 vss fb cap_cmim w=10u l=10u
+xcg82 vss fb cap_cmim w=10u l=10u
+xcg83 vss fb cap_cmim w=10u l=10u
+xcg84 vss fb cap_cmim w=10u l=10u
+xcg85 vss fb cap_cmim w=10u l=10u
+xcg86 vss fb cap_cmim w=10u l=10u
+xcg87 vss fb cap_cmim w=10u l=10u
+xcg88 vss fb cap_cmim w=10u l=10u
+xcg89 vss fb cap_cmim w=10u l=10u
+xcg90 vss fb cap_cmim w=10u l=10u
+xcg91 vss fb cap_cmim w=10u l=10u
+xcg92 vss fb cap_cmim w=10u l=10u
+xcg93 vss fb cap_cmim w=10u l=10u
+xcg94 vss fb cap_cmim w=10u l=10u
+xcg95 vss fb cap_cmim w=10u l=10u
+xcg96 vss fb cap_cmim w=10u l=10u
+xcg97 vss fb cap_cmim w=10u l=10u
+xcg98 vss fb cap_cmim w=10u l=10u
+xcg99 vss fb cap_cmim w=10u l=10u
+xcg100 vss fb cap_cmim w=10u l=10u
+xcg101 vss fb cap_cmim w=10u l=10u
+xcg102 vss fb cap_cmim w=10u l=10u
+xcg103 vss fb cap_cmim w=10u l=10u
+xcg104 vss fb cap_cmim w=10u l=10u
+xcg105 vss fb cap_cmim w=10u l=10u
+xcg106 vss fb cap_cmim w=10u l=10u
+xcg107 vss fb cap_cmim w=10u l=10u
+xcg108 vss fb cap_cmim w=10u l=10u
+xcg109 vss fb cap_cmim w=10u l=10u
+xcg110 vss fb cap_cmim w=10u l=10u
+xcg111 vss fb cap_cmim w=10u l=10u
+xcg112 vss fb cap_cmim w=10u l=10u
+xcg113 vss fb cap_cmim w=10u l=10u
+xcg114 vss fb cap_cmim w=10u l=10u
+xcg115 vss fb cap_cmim w=10u l=10u
+xcg116 vss fb cap_cmim w=10u l=10u
+xcg117 vss fb cap_cmim w=10u l=10u
+xcg118 vss fb cap_cmim w=10u l=10u
+xcg119 vss fb cap_cmim w=10u l=10u
+xcg120 vss fb cap_cmim w=10u l=10u
+xcg121 vss fb cap_cmim w=10u l=10u
+xcg122 vss fb cap_cmim w=10u l=10u
+xcg123 vss fb cap_cmim w=10u l=10u
+xcg124 vss fb cap_cmim w=10u l=10u
+xcg125 vss fb cap_cmim w=10u l=10u
+xcg126 vss fb cap_cmim w=10u l=10u
+xcg127 vss fb cap_cmim w=10u l=10u
+xcg128 vss fb cap_cmim w=10u l=10u
+xcg129 vss fb cap_cmim w=10u l=10u
+xcg130 vss fb cap_cmim w=10u l=10u
+xcg131 vss fb cap_cmim w=10u l=10u
+xcg132 vss fb cap_cmim w=10u l=10u
+xcg133 vss fb cap_cmim w=10u l=10u
+xcg134 vss fb cap_cmim w=10u l=10u
+xcg135 vss fb cap_cmim w=10u l=10u
+xcg136 vss fb cap_cmim w=10u l=10u
+xcg137 vss fb cap_cmim w=10u l=10u
+xcg138 vss fb cap_cmim w=10u l=10u
+xcg139 vss fb cap_cmim w=10u l=10u
+xcg140 vss fb cap_cmim w=10u l=10u
+xcg141 vss fb cap_cmim w=10u l=10u
+xcg142 vss fb cap_cmim w=10u l=10u
+xcg143 vss fb cap_cmim w=10u l=10u
+xcg144 vss fb cap_cmim w=10u l=10u
+xcg145 vss fb cap_cmim w=10u l=10u
+xcg146 vss fb cap_cmim w=10u l=10u
+xcg147 vss fb cap_cmim w=10u l=10u
+xcg148 vss fb cap_cmim w=10u l=10u
+xcg149 vss fb cap_cmim w=10u l=10u
+xcg150 vss fb cap_cmim w=10u l=10u
+xcg151 vss fb cap_cmim w=10u l=10u
+xcg152 vss fb cap_cmim w=10u l=10u
+xcg153 vss fb cap_cmim w=10u l=10u
+xcg154 vss fb cap_cmim w=10u l=10u
+xcg155 vss fb cap_cmim w=10u l=10u
+xcg156 vss fb cap_cmim w=10u l=10u
+xcg157 vss fb cap_cmim w=10u l=10u
+xcg158 vss fb cap_cmim w=10u l=10u
+xcg159 vss fb cap_cmim w=10u l=10u
+xcg160 vss fb cap_cmim w=10u l=10u
+xcg161 vss fb cap_cmim w=10u l=10u
+xcg162 vss fb cap_cmim w=10u l=10u
+xcg163 vss fb cap_cmim w=10u l=10u
+xcg164 vss fb cap_cmim w=10u l=10u
+xcg165 vss fb cap_cmim w=10u l=10u
+xcg166 vss fb cap_cmim w=10u l=10u
+xcg167 vss fb cap_cmim w=10u l=10u
+xcg168 vss fb cap_cmim w=10u l=10u
+xcg169 vss fb cap_cmim w=10u l=10u
+xcg170 vss fb cap_cmim w=10u l=10u
+xcg171 vss fb cap_cmim w=10u l=10u
+xcg172 vss fb cap_cmim w=10u l=10u
+xcg173 vss fb cap_cmim w=10u l=10u
+xcg174 vss fb cap_cmim w=10u l=10u
+xcg175 vss fb cap_cmim w=10u l=10u
+xcg176 vss fb cap_cmim w=10u l=10u
+xcg177 vss fb cap_cmim w=10u l=10u
+xcg178 vss fb cap_cmim w=10u l=10u
+xcg179 vss fb cap_cmim w=10u l=10u
+xcg180 vss fb cap_cmim w=10u l=10u
+xcg181 vss fb cap_cmim w=10u l=10u
+xcg182 vss fb cap_cmim w=10u l=10u
+xcg183 vss fb cap_cmim w=10u l=10u
+xcg184 vss fb cap_cmim w=10u l=10u
+xcg185 vss fb cap_cmim w=10u l=10u
+xcg186 vss fb cap_cmim w=10u l=10u
+xcg187 vss fb cap_cmim w=10u l=10u
+xcg188 vss fb cap_cmim w=10u l=10u
+xcg189 vss fb cap_cmim w=10u l=10u
+xcg190 vss fb cap_cmim w=10u l=10u
+xcg191 vss fb cap_cmim w=10u l=10u
+xcg192 vss fb cap_cmim w=10u l=10u
+xcg193 vss fb cap_cmim w=10u l=10u
+xcg194 vss fb cap_cmim w=10u l=10u
+xcg195 vss fb cap_cmim w=10u l=10u
+xcg196 vss fb cap_cmim w=10u l=10u
+xcg197 vss fb cap_cmim w=10u l=10u
+xcg198 vss fb cap_cmim w=10u l=10u
+xcg199 vss fb cap_cmim w=10u l=10u
+xcg200 vss fb cap_cmim w=10u l=10u
+xcg201 vss fb cap_cmim w=10u l=10u
+xcg202 vss fb cap_cmim w=10u l=10u
+xcg203 vss fb cap_cmim w=10u l=10u
+xcg204 vss fb cap_cmim w=10u l=10u
+xcg205 vss fb cap_cmim w=10u l=10u
+xcg206 vss fb cap_cmim w=10u l=10u
+xcg207 vss fb cap_cmim w=10u l=10u
+xcg208 vss fb cap_cmim w=10u l=10u
+xcg209 vss fb cap_cmim w=10u l=10u
+xcg210 vss fb cap_cmim w=10u l=10u
+xcg211 vss fb cap_cmim w=10u l=10u
+xcg212 vss fb cap_cmim w=10u l=10u
+xcg213 vss fb cap_cmim w=10u l=10u
+xcg214 vss fb cap_cmim w=10u l=10u
+xcg215 vss fb cap_cmim w=10u l=10u
+xcg216 vss fb cap_cmim w=10u l=10u
+xcg217 vss fb cap_cmim w=10u l=10u
+xcg218 vss fb cap_cmim w=10u l=10u
+xcg219 vss fb cap_cmim w=10u l=10u
+xcg220 vss fb cap_cmim w=10u l=10u
+xcg221 vss fb cap_cmim w=10u l=10u
+xcg222 vss fb cap_cmim w=10u l=10u
+xcg223 vss fb cap_cmim w=10u l=10u
+xcg224 vss fb cap_cmim w=10u l=10u
+xcg225 vss fb cap_cmim w=10u l=10u
+xcg226 vss fb cap_cmim w=10u l=10u
+xcg227 vss fb cap_cmim w=10u l=10u
+xcg228 vss fb cap_cmim w=10u l=10u
+xcg229 vss fb cap_cmim w=10u l=10u
+xcg230 vss fb cap_cmim w=10u l=10u
+xcg231 vss fb cap_cmim w=10u l=10u
+xcg232 vss fb cap_cmim w=10u l=10u
+xcg233 vss fb cap_cmim w=10u l=10u
+xcg234 vss fb cap_cmim w=10u l=10u
+xcg235 vss fb cap_cmim w=10u l=10u
+xcg236 vss fb cap_cmim w=10u l=10u
+xcg237 vss fb cap_cmim w=10u l=10u
+xcg238 vss fb cap_cmim w=10u l=10u
+xcg239 vss fb cap_cmim w=10u l=10u
+xcg240 vss fb cap_cmim w=10u l=10u
 
 * Estimated wire loads
 xwpd pd vss cparasitic c=4f

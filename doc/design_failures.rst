@@ -76,9 +76,13 @@ Charge tolerance of the clocked benches
 To shorten the whole-circuit trims we raised ngspice's charge tolerance from 10 fC to 100 fC,
 which cut the time points of a trim by 40% at tt and left its residual within 20 nV. Under
 .ci/run on commit e52a597 two of the 30 trim samples (tt sample 9, ff_hot sample 4) then
-stopped with "timestep too small" at a clock edge, and itl4 = 50 did not help. With the
-default tolerance the tt sample completes (code 2, 0.69 mV). Fix: the trim and drift benches
-keep the default charge tolerance, and the run time comes from fewer votes and DAC devices.
+stopped with "timestep too small" at a clock edge, and itl4 = 50 did not help. We returned
+to the default tolerance, and under .ci/run on commit 5e66ca7 one sample (ff_hot sample 2)
+still stopped the same way, as did ss_cold sample 5 in a later run of the trim row. With
+method = trap the ss_cold run stopped earlier with "trouble with node iref". The reference
+diode's node had no capacitance but its gates, so every clock edge's coupling moved it.
+Fix: the benches give the reference pin 1 pF, as a pad and the bench's wiring would. Both
+failing samples then complete, and the trim row ran through its 30 samples without a stop.
 
 Adaptive element
 ----------------
@@ -100,15 +104,59 @@ With a 0.15 x 10 um element drop of about 70 mV at ff_hot and a wide Mn, out sat
 and Mn ran in triode, so the step peak fell to 11 mV (step bench, ff_hot, earlier sizes).
 Fix: Mn is 0.3 x 10 um, Mfb has W/L 0.12, and A_C is 9, which gives 20 mV there.
 
+Buffer error over the input range
+---------------------------------
+
+With the second-cut node the pixel output spans about 0.13 to 0.71 V. The first buffer, with
+a single 2 x 10 um nMOS on each side of its mirror, then erred by 5 to 10 mV (levels bench at
+ss_cold and ff_hot), because a long lv nMOS in weak inversion has an Early voltage near 2 V
+and the mirror's two drains sit at different voltages. Fix: each mirror side is a
+self-cascoded pair, a narrow 20 um long device under a wide 1 um device with the same gate,
+and the input pair is 12 x 3 um. The levels bench now reads at most 1.1 mV from 100 pA to
+3 nA at every corner. Below about 0.16 V of input the mirror's output device runs out of
+drain voltage, and the error reaches 2.2 mV at 127 mV.
+
 Receptor loop gain at ff_hot and low light
 ------------------------------------------
 
-This one is still open. At ff_hot and 100 pA, out sits near 0.07 V, Mn leaves saturation and
-the receptor's loop gain stays below 1 at every frequency (0.15 at 1 Hz, loop bench, ff_hot),
-so the loop has no crossover and no phase margin to report. The pixel still meets the
-bandwidth row there (1178 Hz). One attempt is recorded: a 0.3 x 10 um Mfb raised the loop
-gain to 0.24 but moved the ff_hot adaptation corner to 0.51 Hz (loop and adaptation
-benches, ff_hot). Raising out at ff_hot without a larger element drop is the next step.
+This one is still open after three recorded attempts, all from the loop bench at ff_hot on
+the schematic. The figures are the receptor's in-band loop gain at 100 pA, 0.3 nA and 1.1 nA.
+
+1. First cut (one 0.3 x 10 um Mn, element saturating at 0 and 27 C): out near 0.07 V at
+   100 pA and a loop gain of 0.15 at 1 Hz. A 0.3 x 10 um Mfb raised it to 0.24 but moved the
+   ff_hot adaptation corner to 0.51 Hz.
+2. The second-cut adaptive node (doc/adaptive_node.md) with a stack of two 0.15 x 10 um Mn:
+   0.22, 0.48 and 1.97. The stack lifts pd by about 60 mV, but its lower device takes about
+   50 mV, and at ff_hot the narrow stack runs in moderate inversion near the edge of
+   saturation.
+3. Two variants of the second cut, neither kept. A stack of three devices gave 0.42, 0.95 and
+   4.2, with out at 211 mV at 100 pA and 1.14 V, but pushed the ss_cold output to 659 mV at
+   3 nA, beyond the buffer's input range. An nMOS follower between Mn's drain and the divider
+   gave 0.31, 2.8 and 8.1, but moved the loop's crossover to 12 to 40 kHz with a phase margin
+   of -23 deg at tt and left the pixel output at 33 to 60 mV at ff_hot, below what the buffer
+   can follow.
+
+The follower is the structural fix that remains. It needs a compensation capacitor on Mn's
+drain to keep the dominant pole there and a buffer that follows down to about 50 mV.
+
+Mfb's drain on a follower of out
+--------------------------------
+
+To make Mfb's drain overlap the injector, we first put its drain on fd, the follower of out.
+The loop bench at ff_hot then read a loop gain of 0.35 at 1 nA where the same pixel with its
+drain on vfd read 2.6, and the step at ff_hot fell to 8.8 mV. Mfb's output conductance fed
+out back into pd and cut the amplifier's gain by about three. Fix: Mfb's drain stays on the
+shared vfd, and the injector is a separate overlap device on fd.
+
+Element well near fb
+--------------------
+
+With the element's well on a node 0.25 V above fb instead of vdd, its junction current at
+70 C fell from 205 fA to 58 fA, but its zero-bias current at ff_hot and 70 C rose to about
+0.85 pA (leak bench), because the body effect that holds a 0.15 x 10 um pMOS off there was
+gone. A replica with the same well does not help, since a diode-connected replica cannot set
+the gate above the source. Fix: the element's well stays on vdd, and C_c grew to 30 units to
+hold the adaptation corner.
 
 Operating point at 0 C on some samples
 --------------------------------------

@@ -2,8 +2,11 @@ Design review findings
 ======================
 
 The plan was reviewed before design work, and a second review of the plan added four cases.
-The table gives each finding with its failing case, its severity, what we did about it and the
-test or run that covers it. Figures are from the schematic and name the run that made them.
+After the first cut the plan's adaptive node was revised and reviewed again (findings 11 to
+13), and our own second-cut node was given to a fresh reviewer with only the specification
+and its description (cases A to E). Each table gives the failing case, its severity, what we
+did about it and the test or run that covers it. Figures are from the schematic and name the
+run that made them.
 
 Findings of the first review
 ----------------------------
@@ -121,3 +124,92 @@ Cases of the second review
      - start is synchronised and edge detected, and a held level is ignored until it has gone
        low. The logic bench case that holds start high is not built yet.
      - logic bench: not yet built (pending)
+
+Findings on the revised adaptive node
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run
+   * - 11
+     - An nMOS element biased by a diode-connected replica cannot hold its gate below its
+       source at ff, 70 C, so it passes tens of picoamperes there.
+     - high
+     - We kept the pMOS element with its well on vdd, whose body effect holds its zero-bias
+       current at 6 to 43 fA. The net leakage flows into fb, helped by an overlap injector.
+     - leak bench (make leak), levels bench (make levels), adaptation row at ff_hot and the
+       project's row at 1.14 V
+   * - 12
+     - The adaptation corner follows the leakage over C_c, 0.5 to 0.8 Hz with 200 fA and
+       10 units at bcs.
+     - high
+     - C_c grew to 30 units and C_g to 240 (A_C 9). The corner at ff, 70 C is 0.311 Hz at
+       1.32 V and 0.398 Hz at 1.14 V. Bandwidth (1511 to 1565 Hz) and loop margins were rerun.
+     - adaptation row and adaptation_low_supply row; bandwidth and loop rows
+   * - 13
+     - The element's own gate overlap on its fb diffusion was missing from the leakage list.
+     - medium
+     - The leak bench prints it at the element's real gate voltage (1.7 to 22 fA out of fb),
+       and the net it prints includes it.
+     - leak bench at 0, 27 and 70 C at every corner
+
+Review of the second-cut adaptive node
+--------------------------------------
+
+A fresh reviewer, given only the specification and our description of the node, worked the
+cases by hand with single-device runs on the kit. Its figures are its own, and ours name our
+runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run
+   * - A
+     - At ff, 70 C and 30 pA to about 1 nA, out is too low for Mn's gain, so the receptor's
+       loop gain stays below 1 and the step falls to about 8.5 mV. A 4 U_T target is too weak.
+     - high
+     - Partly. Mfb went back to 0.6 x 5 um, which restored the step at ff_hot (20.8 mV) and a
+       loop gain of 1.97 at 1.1 nA, but 100 pA (0.22) and 0.3 nA (0.48) stay below 1. The
+       proposed follower between Mn's drain and the divider was tried and needs compensation
+       and a buffer that follows to 50 mV (doc/design_failures.rst).
+     - loop row at ff_hot (receptor_margin, pending); step row
+   * - B
+     - With a working loop the adaptation corner at 70 C is about 1 Hz for 400 fA on 14
+       units of C_c.
+     - high
+     - C_c is 30 units, and the corner is 0.311 Hz at 1.32 V and 0.398 Hz at 1.14 V. The
+       proposed two-sided element with its well near fb would leak about 0.85 pA at ff, 70 C
+       in this kit (doc/design_failures.rst, element well near fb).
+     - adaptation rows at 1.32 and 1.14 V
+   * - C
+     - The injector's current spreads 7 to 300 fA over corners and temperature, and the net
+       at ss, 0 C and 10 nA is only a few femtoamperes.
+     - medium
+     - The injector grew to 5 um and its follower now tracks out, so where Mfb's tunnelling
+       wins at 10 nA the injector's current rises with out − fb. The net is still −2 to −10 fA
+       at 10 nA and 0 or 27 C at tt and ss_cold, with out at most 35 mV above fb.
+     - leak and levels benches at every corner
+   * - D
+     - Start-up and large steps of light at ss, 0 C take tens of seconds, since fb charges
+       through the element's reverse branch.
+     - medium
+     - The production wait comes from the power-up run, and the trim controller waits
+       2^wait_exp clocks. No power-on pulse was added.
+     - power-up run (make powerup)
+   * - E
+     - The headroom target is stated at 1.14 V, but at ff, 70 C the supply of 1.32 V is worse
+       for out − fb.
+     - low
+     - The levels bench runs at both supplies in the crossed-corner runs.
+     - make crossed

@@ -141,7 +141,7 @@ Ranges cover common modes from 0.15 V to 0.7 V. With clk low the StrongARM itsel
 ## Not checked
 
 - Noise, since the transient benches carry none.
-- The real buffers in place of the resistor and capacitor, including their slew with a 40 nA tail against the 40 mV kick at ff_hot and both buffers attached at once.
+- With the real buffers attached (see below), mismatch, other light levels, and the trip point soon after a trim step of one or more codes.
 - Layout parasitics, well proximity and the layout of the pair and the latch.
 - The sf and fs corners, and combinations such as ss at 70 C or ff at 0 C.
 - Mismatch at more than three conditions, and more than 20 samples at any of them.
@@ -150,10 +150,53 @@ Ranges cover common modes from 0.15 V to 0.7 V. With clk low the StrongARM itsel
 
 ## With the buffers attached
 
-The comparator bench (benches/comparator.sp, `make comparator`) moves out_a across out_b with
-the real buffers and DACs attached and reads the trip point in each swap state at codes 0, 15
-and 31. At tt it gave -7.7 and -4.2 mV at code 0 and -4.2 mV at code 15 (swap low), and found
-no crossing in two of its six sweeps. These figures disagree with the trip points above, so we
-do not trust them yet. The buffer tail of 40 nA slews a 1 pF output at about 40 mV/ms, so the
-15 to 28 mV kick at each clock edge (table above) may not have recovered by the next
-decision. That is the first thing to check.
+The comparator bench (benches/comparator.sp, `make comparator`) reads the trip point and the kick with the whole top level in place, both pixels at 1 nA, both buffers, both DACs and the wire loads. DAC B stays at 01111 as wired, and the bench sets DAC A to codes 0, 15 and 31.
+
+### How the bench works
+
+We move out_a − out_b with two equal and opposite currents, one into out_a and one out of out_b. They act like a finer trim DAC on the buffer outputs, so the difference settles within a few microseconds and the pixels and their adaptation are left alone. An earlier version of the bench moved pixel A's photocurrent instead, and its sweep went through the pixel's transient gain and adaptation. At each code two operating points give the slope of the difference against the current, and the bench then sets a current that cancels the code's offset. Every run therefore starts from a settled operating point with the difference within about 1 mV of zero.
+
+The clock runs at 10 kHz through a kit buffer, as from the trim controller, and decision k is taken at the rising edge at 50 + 100 k us. A behavioural integrator that reads cmp_out changes the currents in a window from 5 to 15 us after each falling edge, so every decision sees a difference that has been still for 35 us.
+
+| Decisions | Difference |
+|---|---|
+| 0 to 3 | static, as the operating point left it |
+| 4 to 11 | binary search toward the trip point, steps from 2 mV down to 16 uV in the direction the previous decision asks for |
+| 12 | 20 uV below the end of the search |
+| 13 to 22 | rises by 4 uV a decision, whatever the decisions |
+
+We read cmp_out 10 us before each falling edge and out_a − out_b 10 us before each rising edge. The trip point is the mean of the differences seen by the first decision that flips in the fine scan (decisions 12 to 22) and by the decision before it, so the resolution is 4 uV. The kick is the change of out_a − out_b from before decision 1 to before decision 2, at the static difference. With swap high the search follows the inverted decision.
+
+For each code c and swap state s (straight for swap low, swapped for swap high) the bench prints trip_code{c}_{s}_mv, kick_code{c}_{s}_mv and flips_code{c}_{s}, the number of times the decision changes in the fine scan. A count above 1 means that decisions within about 10 uV of the trip point went both ways. A corner takes about 250 s of CPU at tt and ss_cold and 285 s at ff_hot.
+
+Two hazards of the simulator shaped the bench. With the clock driven through 1 kOhm, as in the earlier version, the transient stopped with a timestep too small at a clock edge, at a falling edge with 20 ns edges at tt and at a rising edge with 1 ns edges at ss_cold. The kit buffer avoids this. At reltol = 1e-4 a decision taken soon after a large step of the difference also carries an error of the simulation. A run that stepped the difference by the whole 26 mV offset of code 0 within the transient read trip points of +0.43 and +0.41 mV at tt with swap low and high, and the same run with reltol = 1e-5 read −7 uV with swap low. The bench therefore starts at the balance, and its largest step is the 2 mV of the search.
+
+### Results
+
+The figures come from `signoff sim signoff/rodeye_pair.toml comparator --corner C --samples 0` at each corner, on the schematic with the estimated wire loads and without mismatch. The bench prints them in mV, the table gives uV.
+
+| Corner | Code | Trip, swap low (uV) | Trip, swap high (uV) | Kick, swap low (uV) | Kick, swap high (uV) | Flips, low, high |
+|---|---|---|---|---|---|---|
+| tt | 0 | −5.4 | −5.9 | −0.18 | −0.07 | 1, 1 |
+| tt | 15 | +1.7 | −0.4 | +0.04 | −0.26 | 1, 1 |
+| tt | 31 | +3.2 | +6.3 | +0.32 | −0.32 | 1, 1 |
+| ss_cold | 0 | −144.3 | −121.6 | −0.22 | −0.57 | 2, 2 |
+| ss_cold | 15 | +1.4 | +2.0 | −0.33 | −0.10 | 3, 3 |
+| ss_cold | 31 | +58.6 | +55.3 | −0.17 | −0.70 | 1, 1 |
+| ff_hot | 0 | +113.7 | +113.1 | +0.77 | −0.10 | 2, 2 |
+| ff_hot | 15 | +2.6 | −2.8 | −0.15 | −0.00 | 3, 1 |
+| ff_hot | 31 | −85.8 | −84.3 | +0.11 | −0.27 | 2, 2 |
+
+The kick that a decision leaves at the next one is below 1 uV everywhere. The buffers recover from the 9 to 44 mV kick of each edge (kickback table above) well within a clock period, so the decisions of a trim do not disturb each other.
+
+At code 15, where both DACs are in the same state, the trip point is within 3 uV of zero at every corner and nearly the same in both swap states. At tt it stays within 7 uV at all three codes. At codes 0 and 31 at ss_cold and ff_hot it moves by 55 to 145 uV, by about the same amount in both swap states, so swap averaging would not remove it. Part of this is an error of the simulation. Copies of the deck with tighter tolerances, which are not in the repository, read these trip points with swap low. They ran on the circuits before the buffer's last revision, whose figures at reltol 1e-4 were −127, +51 and +111 uV where the table above reads −144, +59 and −86 uV.
+
+| Corner, code | reltol 1e-4 (uV) | reltol 1e-5 (uV) | reltol 1e-5, trtol 1 (uV) |
+|---|---|---|---|
+| ss_cold, 0 | −127.2 | −67.8 | −67.8 |
+| ss_cold, 31 | +51.2 | +53.5 | +53.0 |
+| ff_hot, 31 | +111.3 | +1.3 | not run |
+
+At ff_hot the offset at code 31 is the simulation's, and at the house reltol of 1e-4 the bench resolves the trip point to about 0.1 mV there and at ss_cold, against 10 uV at tt. ff_hot at code 0 was not rerun. At ss_cold about −68 uV at code 0 and +53 uV at code 31 remain at both tighter settings. They have opposite signs on either side of code 15, where DAC A matches DAC B, so DAC A's steering state is the likely source, but we have not confirmed it. Both are below 5% of an LSB and appear only at the ends of the code range, far from the codes where a trim ends. A limit on the bench's figures has to allow for the 0.1 mV of the simulation, or the bench has to run at reltol = 1e-5, which took up to twice the CPU time.
+
+The earlier version gave −7.7 and −4.2 mV at tt. Run again at tt, five of its six transients stopped with a timestep too small at a clock edge, and each measurement after a stopped transient failed or kept the value of the run before. Its sweep also ran through the pixel's transient response. The figures above replace its figures.

@@ -68,6 +68,17 @@ We count clocks from the first rising clk edge after start rises.
 
 At VOTES = 7 and wait_exp = 3 done rises 91 clocks (9.1 ms) after start, with 70 cmp_clk pulses. The trim bench at tt reads done 9.35 ms into the run, 9.05 ms after its start pulse.
 
+## Production wait
+
+The adaptive nodes take tens of seconds to settle after power-up, and a trim started earlier would null an offset that is still moving. The power-up run (`make powerup`, benches/powerup.sp) ramps vdd in 1 ms at 27 C with 1 nA on both pixels and the pins idle, and runs 240 s. Each pixel output sits near 1 V for about 5 s while the element charges fb, then falls to its level with a time constant of about 2.3 s.
+
+| Run | Corner | Output within 0.2 mV of its final value after |
+|---|---|---|
+| `make powerup` | tt, 1.2 V, 27 C | 26.7 s |
+| `signoff sim signoff/rodeye_pair.toml powerup --corner ss_cold --samples 0 --at temp=27` | ss, 1.14 V, 27 C | 93.9 s |
+
+Without mismatch the two outputs move together, so the difference settles within 0.2 ms and tells nothing. We therefore size the wait from each output. The production value is wait_exp = 21, which gives 2^21 clocks or 210 s at 10 kHz, 2.2 times the ss figure, to cover the spread of the leakage that charges fb and the supply range. ff at 27 C and mismatch samples were not run. The trim benches start from the operating point and keep wait_exp = 3.
+
 ## Number of votes
 
 The noise bench (benches/noise.sp) runs .noise on out_a − out_b at the comparator input with 1 nA on both pixels and each photodiode's shot noise of 2qI added, since the bench's current source is silent. It also prints the LSB of the 15 to 16 step, the smallest step near the balance point. We split the noise at 60 Hz. The part above changes from one decision to the next and is averaged by the votes. The part below stays nearly constant over the 9 ms of a trim, so it shifts every decision of both searches alike.

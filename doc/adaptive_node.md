@@ -1,0 +1,67 @@
+# Adaptive node
+
+The adaptive node fb carries Mfb's gate, the capacitor plates, the element's fb diffusion and the injector's gate. Its leakage sets the adaptation corner at 70 C, and the voltage that the element drops between fb and out passes straight to the pixel output. This note describes the node as it now stands, what the leak and levels benches show, and what is still open.
+
+## Design
+
+We keep the net leakage flowing into fb and let the element carry it to out on its expansive branch, so out sits a little below fb.
+
+The element is one sg13_lv_pmos of 0.15 x 10 um with its source on fb, its drain on out and its well on vdd. A replica (10 x 1 um, m = 5) sourced from out and sunk at 0.6 nA sets its gate relative to out, so the element conducts I = I_0 (exp((V_fb − V_out)/U_T) − 1) with a zero-bias current I_0 of 6 to 43 fA. The body effect from the vdd well is what keeps I_0 that small at ff, 70 C. With the well on a node only 0.25 V above fb, I_0 reached 0.85 pA there.
+
+Into fb flow the junction current of the element's fb diffusion (up to 205 fA at 70 C, almost nothing at 0 C) and the injector. Out of fb flow Mfb's gate tunnelling, which grows with light and reaches 40 to 200 fA at 10 nA, and the element's own gate overlap, since its gate sits below fb. The injector makes the net flow into fb at 0 and 27 C. A pMOS follower of out, biased at a few nA, holds node fd 0.1 to 0.3 V above fb (0.08 to 0.27 V at tt), and a 5 x 0.13 um nMOS with its gate on fb and its source and drain on fd tunnels through its overlaps into fb. Because fd follows out, the injector also works as a second path from out into fb. Where Mfb's tunnelling wins at 10 nA, out rises a few tens of millivolts above fb and the injector's current grows until it balances, so the element never runs into its saturated branch as in the first cut.
+
+Mfb's drain stays on the shared bias vfd. We tried it on fd, which lifted the injection but fed out back into pd through Mfb's output conductance and cut the receptor's loop gain by about three. vfd now comes from a replica of Mn over a stack of two narrow devices, so that it stays near or above fb up to 10 nA.
+
+Mn is two 0.15 x 10 um devices in series, which raises pd, and with it every level of the pixel, by about 60 mV at ff_hot. C_c is 30 units and C_g 240 units (A_C = 9), sized for the 300 to 400 fA that flow into fb at ff, 70 C.
+
+## Leakage and levels
+
+The leak bench (`make leak`) prints each current on fb of pixel A at 30 pA, 1 nA and 10 nA, and the levels bench (`make levels`) prints pd, fb, out, out − fb and the buffer's error from 30 pA to 10 nA, both at 0, 27 and 70 C. The table sums both benches at each corner, from `signoff sim signoff/rodeye_pair.toml leak --corner C --samples 0` and the same for levels, on the schematic. Currents are in fA and voltages in mV. The buffer column also holds half an LSB of the trim DAC at code 15.
+
+| Corner, C | Net into fb at 30 pA, 1 nA, 10 nA | Injector at 1 nA | Junction at 1 nA | I_0 at 1 nA | out − fb, 30 pA to 10 nA | Pixel output | Buffer error, 100 pA to 3 nA |
+|---|---|---|---|---|---|---|---|
+| tt, 0 | 43.5, 38.5, −3.5 | 51 | 0 | 6 | −64 to 9 | 328 to 563 | −0.5 to −0.4 |
+| tt, 27 | 46.0, 39.4, −2.1 | 48 | 2 | 7 | −72 to 5 | 271 to 526 | −0.6 to −0.4 |
+| tt, 70 | 203.8, 170.0, 79.8 | 25 | 150 | 15 | −110 to −56 | 167 to 416 | −0.6 to −0.2 |
+| ss_cold, 0 | 17.0, 14.6, −10.2 | 19 | 0 | 7 | −41 to 34 | 468 to 708 | −0.7 to −0.6 |
+| ss_cold, 27 | 19.1, 16.3, −7.8 | 19 | 1 | 7 | −48 to 25 | 412 to 664 | −0.7 to −0.6 |
+| ss_cold, 70 | 140.0, 116.1, 68.8 | 9 | 111 | 10 | −114 to −63 | 266 to 522 | −0.7 to −0.5 |
+| ff_hot, 0 | 111.6, 98.9, 13.6 | 129 | 0 | 10 | −81 to −20 | 198 to 417 | −0.3 to −0.2 |
+| ff_hot, 27 | 121.8, 102.4, 13.2 | 121 | 3 | 13 | −84 to −17 | 153 to 388 | −0.4 to 0.0 |
+| ff_hot, 70 | 369.8, 312.6, 124.1 | 91 | 205 | 43 | −87 to −39 | 127 to 335 | −0.5 to 1.1 |
+
+## Against the targets
+
+| Target | Status |
+|---|---|
+| net fb leakage of one sign, 30 pA to 10 nA | met from 30 pA to 3 nA everywhere, and at 10 nA at ff_hot and at 70 C. At 10 nA and 0 or 27 C at tt and ss_cold the net is −2 to −10 fA, and out rises 5 to 35 mV above fb there |
+| out − fb within ±150 mV and of one sign | within −114 and +34 mV, of one sign only up to 3 nA |
+| Mn drain-source voltage at least 120 mV at ff, 70 C, 100 pA, 1.14 V | unmet, out is 153 mV there with the lower Mn device taking about 50 mV |
+| receptor loop crosses unity with at least 45 deg | met at tt (59.2 deg) and ss_cold (59.8 deg), unmet at ff_hot below 1.1 nA (see below) |
+| f_hp at most 0.4 Hz at ff, 70 C, bcs, 1.14 and 1.32 V | 0.398 Hz at 1.14 V and 0.311 Hz at 1.32 V (adaptation bench) |
+| element and injector share of untrimmed offset, 1.5 mV a pixel | element 1.5 mV, replica 0.5 mV, injector 0.3 mV a pixel (shares below) |
+| buffer follows within 2 mV | met from 100 pA to 3 nA at every corner (at most 1.1 mV); 2.2 mV at ff_hot, 70 C and 30 pA, where the pixel output is 127 mV |
+
+## Receptor loop at ff_hot
+
+At ff, 70 C the lv nMOS threshold is lowest, Mfb's gate-source voltage is negative at low light and out sits 40 to 90 mV below fb, so out is only 130 to 230 mV at 100 pA to 1 nA. The Mn stack then runs at the edge of saturation and the receptor's loop gain falls below one at low light. The loop bench (`signoff sim signoff/rodeye_pair.toml loop --corner ff_hot --samples 0`) reads an in-band loop gain of 0.22 at 100 pA, 0.48 at 0.3 nA and 1.97 at 1.1 nA. Three recorded attempts have not closed it, and the entries in doc/design_failures.rst give their figures. The fix that remains is structural, an output follower between Mn's drain and the divider with its own compensation, which also needs a buffer that follows down to about 50 mV.
+
+## Shares of the untrimmed offset
+
+Each row is the sigma of out_a − out_b over the 30 mismatch samples of the offset bench at tt, with the kit's mismatch switched off (mm_ok = 0) on every device but the group named. The runs were made on copies of the present netlists in scratch folders, and the scripts are not kept. All groups together give 7.69 mV.
+
+| Group | Sigma of out_a − out_b (mV) |
+|---|---|
+| pixel load pMOS, 1 x 4 um | 4.64 |
+| Mn stack | 4.23 |
+| Mfb | 3.88 |
+| buffer mirror | 2.21 |
+| adaptive element | 2.15 |
+| buffer input pair | 1.58 |
+| element gate replica and sink | 0.66 |
+| injector and its follower | 0.44 |
+| trim DAC and its copy | 0.10 |
+| buffer tails | 0.06 |
+| bias | 0.01 |
+
+The load and Mn dominate, because the narrow Mn stack runs in moderate inversion at about 28 nA, where a current error becomes a larger gate voltage error than in weak inversion. The kit's mismatch model holds no spread of tunnelling or junction currents, so the injector's and the element's real shares are larger than these figures.
