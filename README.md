@@ -63,6 +63,11 @@ The tests of the measurement code run with:
 
     make test
 
+Diagnostic runs that no row judges are make targets too: `make leak` and `make levels` (the
+adaptive node at every corner), `make noise` (noise at the comparator input beside the LSB),
+`make comparator` (trip points and kick), `make crossed` (the crossed corners, a few minutes
+on two cores) and `make powerup` (output settling after power-up, about 145 s of CPU).
+
 The project needs `signoff`, the project's sign-off tool, on the path, with ngspice 45,
 Icarus Verilog 13, Verilator 5 and the IHP SG13G2 kit under $PDK_ROOT. Only a run whose last line is
 SIGNOFF PASS is signed off. While rows or parts are still open, the run ends SIGNOFF OPEN and
@@ -83,6 +88,7 @@ the kit's transistor models.
 | doc/design_review.rst | findings of the plan's reviews, with the test or run that covers each |
 | doc/design_failures.rst | each design failure met, with its cause and fix |
 | doc/comparator.md | comparator design, sizes, offset estimate and measured figures |
-| doc/trim_ctrl.md | trim controller ports, sequence and timing |
-| doc/leak.rst | leakage on the adaptive node, from the leak bench |
+| doc/adaptive_node.md | the adaptive node, its leakage and levels at every corner, and the shares of the untrimmed offset |
+| doc/trim_ctrl.md | trim controller ports, sequence, timing, number of votes and production wait |
+| doc/crossed_corners.md | the short benches at the crossings of process, supply, temperature and capacitors |
 
