@@ -19,13 +19,13 @@ optran 1 1 1 0 0 0
 * Trim at 27 C
 option temp=27
 save v(out_a) v(out_b) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(vdd)
-tran 10u 11m 0 10u
-meas tran b4 find v(code4) at=10.9m
-meas tran b3 find v(code3) at=10.9m
-meas tran b2 find v(code2) at=10.9m
-meas tran b1 find v(code1) at=10.9m
-meas tran b0 find v(code0) at=10.9m
-meas tran vsup find v(vdd) at=10.9m
+tran 10u 10m 0 10u
+meas tran b4 find v(code4) at=9.9m
+meas tran b3 find v(code3) at=9.9m
+meas tran b2 find v(code2) at=9.9m
+meas tran b1 find v(code1) at=9.9m
+meas tran b0 find v(code0) at=9.9m
+meas tran vsup find v(vdd) at=9.9m
 let code = 16 * (b4 gt 0.6) + 8 * (b3 gt 0.6) + 4 * (b2 gt 0.6) + 2 * (b1 gt 0.6) + (b0 gt 0.6)
 echo "code = $&code"
 
