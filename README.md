@@ -26,31 +26,28 @@ plain ngspice decks (benches/). Design notes are in doc/.
 All figures are from the schematic, at the corners of the sign-off configuration (tt at
 1.2 V and 27 C, ss_cold at 1.14 V and 0 C, ff_hot at 1.32 V and 70 C). The bench column names
 the deck in benches/ that made each figure. The figures come from one `signoff run
-signoff/rodeye_pair.toml` under .ci/run on commit a90d819, whose circuits and benches equal
-the present ones but for the drift bench's last lines. The trim code is printed beside the function residual. Rows still open
-are listed with their reasons in signoff/pending. In the drift row, 4 of the 10 samples failed
-their operating point at 0 C, and the drift bench of a90d819 combined the three held offsets
-wrongly, so the 6 sample figures were read from the held offsets each run printed. The figure
-without mismatch comes from `signoff sim signoff/rodeye_pair.toml drift --corner tt
---samples 0` on the present commit.
+signoff/rodeye_pair.toml` under .ci/run on commit 5af4d9e. The commit after it changes only
+the planted fault's header lines and this file. The trim code is printed beside the function
+residual. Rows still open are listed with their reasons in signoff/pending.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| phase | grating | 42 to 48 deg | 44.83 | 44.83 | 44.90 |
-| phase_mismatch, 10 samples a corner | grating | 42 to 48 deg |  |  | 44.57 to 45.27 over all 30 |
-| step (A and B) | step | 15 to 45 mV | 24.5 | 22.3 | 19.8 |
-| bandwidth at 100 pA | bandwidth | above 500 Hz | 3854 | 3909 | 1178 |
-| adaptation at 70 C | adaptation | at most 0.5 Hz | 0.415 | 0.302 | 0.477 |
-| quiescent | quiescent | at most 400 nA | 303 |  |  |
-| trim_span_low (code 0) | dac | at most -16 mV | -26.3 | -24.9 | -28.5 |
-| trim_span_high (code 31) | dac | at least 16 mV | 26.1 | 24.2 | 31.6 |
-| trim at 27 C, 10 samples a corner | trim | at most 2 mV |  |  | 0.005 to 1.13 over all 30 |
-| function_tt and function (code) | trim | at most 2 mV | 0.25 (15) | 0.09 (15) | 0.004 (15) |
-| receptor_margin at 100 pA, 0.3 nA, 1.1 nA | loop | at least 45 deg | 49.8, 56.6, 76.1 | 45.7, 56.2, 77.4 | loop gain below 1 at 100 pA, open |
-| buffer_margin | loop | at least 60 deg | 87.3 | 87.4 | not measured, open |
-| offset_untrimmed, 30 samples (stretch) | offset | reported | -22.7 to 20.2 |  |  |
-| offset_sigma, 30 samples (stretch) | offset | at most 5 mV | 10.4, unmet |  |  |
-| trim_drift, 10 samples (stretch) | drift | at most 3 mV | 3.1 to 17.1 on 6 samples, 0.25 without mismatch, unmet |  |  |
+| phase | grating | 42 to 48 deg | 44.75 | 44.72 | 44.79 |
+| phase_mismatch, 10 samples a corner | grating | 42 to 48 deg |  |  | 44.66 to 44.97 over all 30 |
+| step (A and B) | step | 15 to 45 mV | 24.5 | 22.5 | 21.2 |
+| bandwidth at 100 pA | bandwidth | above 500 Hz | 1551 | 1499 | 1538 |
+| adaptation at 70 C | adaptation | at most 0.5 Hz | 0.181 | 0.108 | 0.311 |
+| adaptation_low_supply at 70 C, 1.14 V (our own row) | adaptation | at most 0.5 Hz | 0.179 | 0.108 | 0.398 |
+| quiescent | quiescent | at most 400 nA | 311 |  |  |
+| trim_span_low (code 0) | dac | at most -16 mV | -25.6 | -23.9 | -30.3 |
+| trim_span_high (code 31) | dac | at least 16 mV | 27.3 | 25.5 | 32.7 |
+| trim at 27 C, 10 samples a corner | trim | at most 2 mV |  |  | 0.019 to 1.03 over all 30 |
+| function_tt and function (code) | trim | at most 2 mV | 0.014 (15) | 0.027 (15) | 0.023 (15) |
+| receptor_margin at 100 pA, 0.3 nA, 1.1 nA | loop | at least 45 deg | 59.4, 77.2, 89.2 | 60.0, 78.4, 89.4 | loop gain below 1 at 100 pA and 0.3 nA, open |
+| buffer_margin | loop | at least 60 deg | 82.3 | 83.0 | not printed, open |
+| offset_untrimmed, 30 samples (stretch) | offset | reported | -17.1 to 16.9 |  |  |
+| offset_sigma, 30 samples (stretch) | offset | at most 5 mV | 8.19, unmet |  |  |
+| trim_drift, 10 samples (stretch) | drift | at most 3 mV | 0.35 to 1.90, met |  |  |
 
 ## Use
 
@@ -75,11 +72,13 @@ signoff/pending lists each open item with its reason.
 
 ## Run time
 
-One whole-circuit trim run (`make trim`) took 236 s of CPU on one thread at tt. The whole of
-.ci/run on commit a90d819 took 1631 s of wall time and 11467 s of CPU on 8 cores, just inside
-the 30-minute aim. About 40 trim runs (the trim row's 30 samples, the function rows and the
-drift samples) make up most of it, since each decision of the comparator is simulated with
-the kit's transistor models.
+One whole-circuit trim run (`make trim`) took 208 s of CPU on one thread at tt on this
+machine (8 cores of a 2.0 GHz Xeon), where the first cut's run took 378 s. Seven votes a bit
+instead of 15 and one instance for each DAC bit made most of the difference. The whole of
+.ci/run on commit 5af4d9e took 1549 s of wall time and 10214 s of CPU on 8 cores, and an
+earlier run on 4fa4fe8 took 1459 s. The 33 trim runs and the 10 drift runs make up 95% of it,
+since each decision of the comparator is simulated with the kit's transistor models. The
+plan's aim of about 100 s for one trim run is not met yet.
 
 ## Design notes
 
