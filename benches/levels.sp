@@ -10,7 +10,7 @@ cpa pd_a 0 0.5p
 ipb pd_b 0 1n
 cpb pd_b 0 0.5p
 
-* One row a case, in mV. Mn's drain-source voltage is the pixel output itself. The buffer
+* One row a case, in mV. The Mn stack's drain-source voltage is the pixel output itself. The buffer
 * error is out_a minus the pixel output.
 .control
 set num_threads=1

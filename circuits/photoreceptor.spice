@@ -5,7 +5,7 @@
 .subckt photoreceptor vdd vss pd src out vbp vfd vbe
 
 * Amplifier
-* Two narrow devices at the model's maximum length in series, with both gates on pd. The stack
+* Two narrow devices at the PCell's maximum length of 10 um in series, with both gates on pd. The stack
 * raises pd, and with it out, by about 60 mV at ff_hot, where the kit's lv nMOS threshold is
 * lowest and out sets Mn's headroom. 3 um2 in all for 2.3 mV sigma
 xmn1 out pd mn vss sg13_lv_nmos w=0.15u l=10u
@@ -31,9 +31,9 @@ xmi fd fb fd vss sg13_lv_nmos w=5u l=0.13u
 
 * Adaptive element
 * Expansive for current from fb to out, which is the direction of the net leakage. The body
-* effect from the vdd well keeps its zero-bias current at 2 to 70 fA over corners and
-* temperature. Its fb diffusion, reverse biased to the well, passes 100 to 230 fA into fb at 70 C
-* (leak bench), which with the injector sets the adaptation corner.
+* effect from the vdd well keeps its zero-bias current at 6 to 43 fA over corners and
+* temperature at 1 nA. Its fb diffusion, reverse biased to the well, passes 110 to 205 fA into
+* fb at 70 C (leak bench), which with the injector sets the adaptation corner.
 xme out vga fb vdd sg13_lv_pmos w=0.15u l=10u
 
 * Element gate bias
