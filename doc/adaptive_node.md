@@ -39,7 +39,7 @@ The leak bench (`make leak`) prints each current on fb of pixel A at 30 pA, 1 nA
 | Mn drain-source voltage at least 120 mV at ff, 70 C, 100 pA, 1.14 V | unmet, out is 153 mV there with the lower Mn device taking about 50 mV |
 | receptor loop crosses unity with at least 45 deg | met at tt (59.2 deg) and ss_cold (59.8 deg), unmet at ff_hot below 1.1 nA (see below) |
 | f_hp at most 0.4 Hz at ff, 70 C, bcs, 1.14 and 1.32 V | 0.398 Hz at 1.14 V and 0.311 Hz at 1.32 V (adaptation bench) |
-| element and injector share of untrimmed offset, 1.5 mV a pixel | element 1.5 mV, replica 0.5 mV, injector 0.3 mV a pixel (shares below) |
+| element and injector share of untrimmed offset, 1.5 mV a pixel | element 1.6 mV, replica 0.5 mV, injector 0.3 mV a pixel (shares below) |
 | buffer follows within 2 mV | met from 100 pA to 3 nA at every corner (at most 1.1 mV); 2.2 mV at ff_hot, 70 C and 30 pA, where the pixel output is 127 mV |
 
 ## Receptor loop at ff_hot
@@ -48,20 +48,20 @@ At ff, 70 C the lv nMOS threshold is lowest, Mfb's gate-source voltage is negati
 
 ## Shares of the untrimmed offset
 
-Each row is the sigma of out_a − out_b over the 30 mismatch samples of the offset bench at tt, with the kit's mismatch switched off (mm_ok = 0) on every device but the group named. The runs were made on copies of the present netlists in scratch folders, and the scripts are not kept. All groups together give 7.69 mV.
+Each row is the sigma of out_a − out_b over the 30 mismatch samples of the offset bench at tt, with the kit's mismatch switched off (mm_ok = 0) on every device but the group named. The runs were made on copies of the present schematic netlists in scratch folders, and the scripts are not kept. All groups together give 8.19 mV, the figure of the offset_sigma row in CI.
 
 | Group | Sigma of out_a − out_b (mV) |
 |---|---|
-| pixel load pMOS, 1 x 4 um | 4.64 |
-| Mn stack | 4.23 |
-| Mfb | 3.88 |
-| buffer mirror | 2.21 |
-| adaptive element | 2.15 |
-| buffer input pair | 1.58 |
-| element gate replica and sink | 0.66 |
-| injector and its follower | 0.44 |
+| pixel load pMOS, 1 x 4 um | 4.74 |
+| Mn stack | 4.32 |
+| Mfb | 3.97 |
+| adaptive element | 2.20 |
+| buffer mirror | 1.28 |
+| buffer input pair | 0.71 |
+| element gate replica and sink | 0.68 |
+| injector and its follower | 0.45 |
 | trim DAC and its copy | 0.10 |
-| buffer tails | 0.06 |
+| buffer tails | 0.01 |
 | bias | 0.01 |
 
 The load and Mn dominate, because the narrow Mn stack runs in moderate inversion at about 28 nA, where a current error becomes a larger gate voltage error than in weak inversion. The kit's mismatch model holds no spread of tunnelling or junction currents, so the injector's and the element's real shares are larger than these figures.
