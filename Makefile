@@ -1,6 +1,7 @@
 # rodeye-pair build, tests and sign-off
 
 PYTHON  ?= python3
+LAYOUT_PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/rodeye_pair.toml
 CROSSED_RUNS ?= build/crossed/runs
@@ -8,9 +9,19 @@ POWERUP_RUNS ?= build/powerup
 
 include mk/logic.mk
 
-.PHONY: all test trim leak levels noise comparator crossed powerup signoff clean
+.PHONY: all test layout layout-plot trim leak levels noise comparator crossed powerup signoff clean
 
-all: logic
+all: logic layout
+
+# Matched core, drawn by script with the kit's PCells
+layout: build/gds/core.gds
+
+build/gds/core.gds: $(wildcard layout/*.py)
+	$(LAYOUT_PYTHON) layout/core.py $@
+
+# Picture of the drawn core for the documents, committed as doc/core_layout.png
+layout-plot: build/gds/core.gds
+	$(LAYOUT_PYTHON) layout/plot.py $< doc/core_layout.png
 
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -43,6 +54,7 @@ powerup: all
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/core.toml
 
 clean:
 	rm -rf build

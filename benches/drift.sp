@@ -5,7 +5,8 @@ rodeye-pair drift of the trimmed offset from 0 to 70 C, trimmed at 27 C and held
 .include build/logic/trim_logic_verilator.inc
 * ngspice cuts trtol to 1 for every device once XSPICE parts are present, which triples the
 * time points of the clocked runs. xtrtol keeps the default of 7.
-.option method=gear reltol=1e-4 itl1=500 xtrtol=7
+* Trapezoidal integration as in the trim bench, see include/trim_run.inc.
+.option method=trap reltol=1e-4 itl1=500 xtrtol=7
 
 .include include/trim_stimulus.inc
 
@@ -19,15 +20,9 @@ optran 1 1 1 0 0 0
 * Trim at 27 C
 option temp=27
 save v(out_a) v(out_b) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(vdd)
-tran 10u 10m 0 10u
-meas tran b4 find v(code4) at=9.9m
-meas tran b3 find v(code3) at=9.9m
-meas tran b2 find v(code2) at=9.9m
-meas tran b1 find v(code1) at=9.9m
-meas tran b0 find v(code0) at=9.9m
+tran 10u 10m 0 50u
+.include include/trim_code.inc
 meas tran vsup find v(vdd) at=9.9m
-let code = 16 * (b4 gt 0.6) + 8 * (b3 gt 0.6) + 4 * (b2 gt 0.6) + 2 * (b1 gt 0.6) + (b0 gt 0.6)
-echo "code = $&code"
 
 * Hold the code through the fuse path. Each temperature is a new analysis, which restarts
 * the logic (the Verilator build, since an Icarus design cannot restart). The co-simulation
@@ -48,7 +43,7 @@ alter @vfuse0[pwl] = [ 0 0 0.1m 0 0.1001m $&f0 ]
 set worst_value = 0
 foreach celsius 0 27 70
   option temp=$celsius
-  tran 10u 2m 0 10u
+  tran 10u 2m 0 50u
   let difference = v(out_a) - v(out_b)
   meas tran held avg difference from=1.5m to=2m
   let held_mv = 1000 * held

@@ -1,9 +1,15 @@
 rodeye-pair leakage on the adaptive node fb of pixel A at 0, 27 and 70 C
 
 .include include/supply.inc
-.include include/pins_idle.inc
-.include include/dut.inc
+.include ../circuits/bias.spice
+.include ../circuits/photoreceptor.spice
 .option method=gear reltol=1e-4 itl1=500
+
+* The drawn core is simulated as an extracted netlist, whose devices have no schematic names.
+* This bench reads device currents, so it takes both pixels' schematics with their bias cell.
+xbias vdd vss iref vbp vbd vfd vbe bias
+xpa vdd vss pd_a pd_a pix_a vbp vfd vbe photoreceptor
+xpb vdd vss pd_b pd_b pix_b vbp vfd vbe photoreceptor
 
 ipa pd_a 0 1n
 cpa pd_a 0 0.5p
@@ -32,17 +38,17 @@ foreach celsius 0 27 70
     * the previous case's values
     setplot const
     op
-    let mfb_gate = 1e15 * @n.xdut.xcore.xpa.xmfb.nsg13_lv_nmos[ige]
-    let mfb_drain_gate = 1e15 * @n.xdut.xcore.xpa.xmfb.nsg13_lv_nmos[igd]
+    let mfb_gate = 1e15 * @n.xpa.xmfb.nsg13_lv_nmos[ige]
+    let mfb_drain_gate = 1e15 * @n.xpa.xmfb.nsg13_lv_nmos[igd]
     let ut = 8.617e-5 * ($celsius + 273.15)
-    let element_is = 1e15 * ut * @n.xdut.xcore.xpa.xme.nsg13_lv_pmos[gds]
-    let element_gate = 1e15 * @n.xdut.xcore.xpa.xme.nsg13_lv_pmos[igs]
-    let junction = 1e15 * @n.xdut.xcore.xpa.xme.nsg13_lv_pmos[ijs]
-    let injector = -1e15 * @n.xdut.xcore.xpa.xmi.nsg13_lv_nmos[ige]
+    let element_is = 1e15 * ut * @n.xpa.xme.nsg13_lv_pmos[gds]
+    let element_gate = 1e15 * @n.xpa.xme.nsg13_lv_pmos[igs]
+    let junction = 1e15 * @n.xpa.xme.nsg13_lv_pmos[ijs]
+    let injector = -1e15 * @n.xpa.xmi.nsg13_lv_nmos[ige]
     let net = injector - (mfb_gate + element_gate + junction)
-    let drop = 1000 * (v(xdut.xcore.pix_a) - v(xdut.xcore.xpa.fb))
-    let drain_margin = 1000 * (v(xdut.vfd) - v(xdut.xcore.xpa.fb))
-    let injector_drive = 1000 * (v(xdut.xcore.xpa.fd) - v(xdut.xcore.xpa.fb))
+    let drop = 1000 * (v(pix_a) - v(xpa.fb))
+    let drain_margin = 1000 * (v(vfd) - v(xpa.fb))
+    let injector_drive = 1000 * (v(xpa.fd) - v(xpa.fb))
     echo "leak $celsius C $light A: injector $&injector mfb_gate $&mfb_gate of it drain $&mfb_drain_gate element_is $&element_is element_gate $&element_gate junction $&junction net_in $&net out-fb $&drop vfd-fb $&drain_margin fd-fb $&injector_drive"
     if net lt $lowest_net
       set lowest_net = "$&net"

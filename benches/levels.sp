@@ -35,7 +35,7 @@ foreach celsius 0 27 70
     setplot const
     op
     let pd = 1000 * v(pd_a)
-    let fb = 1000 * v(xdut.xcore.xpa.fb)
+    let fb = 1000 * v(xdut.xcore.xpa_fb)
     let pixel = 1000 * v(xdut.xcore.pix_a)
     let drop = pixel - fb
     let buffer = 1000 * v(out_a) - pixel

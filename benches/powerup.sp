@@ -26,7 +26,7 @@ set num_threads=1
 * No transient operating point. ngspice falls back on it silently, and a failed operating
 * point at zero supply must stop the run like any other.
 optran 1 1 1 0 0 0
-save v(out_a) v(out_b) v(xdut.xcore.xpa.fb) v(xdut.xcore.xpb.fb)
+save v(out_a) v(out_b) v(xdut.xcore.xpa_fb) v(xdut.xcore.xpb_fb)
 
 * Steps of at most 5 ms once the ramp is over, fine beside settling of tens of seconds
 tran 10u 240 0 5m
@@ -73,6 +73,6 @@ echo "tail_drift_a_mv = $&tail_drift_a_mv"
 echo "tail_drift_b_mv = $&tail_drift_b_mv"
 set wr_vecnames
 set wr_singlescale
-wrdata powerup.txt v(out_a) v(out_b) v(xdut.xcore.xpa.fb) v(xdut.xcore.xpb.fb)
+wrdata powerup.txt v(out_a) v(out_b) v(xdut.xcore.xpa_fb) v(xdut.xcore.xpb_fb)
 .endc
 .end

@@ -33,9 +33,4 @@ xmos xos tapd vss vss sg13_lv_nmos w=1u l=10u
 * Load capacitor, equal on both buffers, shrinks comparator kickback and its imbalance
 xcl1 out vss cap_cmim w=26u l=26u
 
-* Estimated wire loads
-xwtail tail vss cparasitic c=3f
-xwtapd tapd vss cparasitic c=5f
-xwout out vss cparasitic c=10f
-
 .ends buffer

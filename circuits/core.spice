@@ -1,5 +1,8 @@
 * Matched core: both photoreceptors and both buffers
 
+* The core is drawn (layout/), and its extraction supplies the wire loads, so the schematics
+* below carry none.
+
 .include photoreceptor.spice
 .include buffer.spice
 

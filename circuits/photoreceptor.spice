@@ -323,9 +323,4 @@ xcg238 vss fb cap_cmim w=10u l=10u
 xcg239 vss fb cap_cmim w=10u l=10u
 xcg240 vss fb cap_cmim w=10u l=10u
 
-* Estimated wire loads
-xwpd pd vss cparasitic c=4f
-xwfb fb vss cparasitic c=2f
-xwout out vss cparasitic c=6f
-
 .ends photoreceptor

@@ -166,3 +166,16 @@ point when the temperature steps to 0 C (CI run on a90d819), and the leak bench'
 point at tt and 0 C failed once as well. Since a failed operating point stops the analysis,
 these samples give no drift figure. The femtoampere node fb is the likely cause, as before;
 nodesets taken from the 27 C solution are the next thing to try.
+
+Net fb leakage at 10 nA, 0 and 27 C
+-----------------------------------
+
+This one is still open. At 10 nA and 0 or 27 C the net leakage flows out of fb at tt and
+ss_cold (−2 to −10 fA), against the plan's rule of one sign everywhere. Both pixels' Mfb drains
+draw their photocurrent from vfd, 20 nA at 10 nA of light, and vfd then falls 20 to 30 mV below
+fb. We doubled vfd's source (xpfd with m=2), and the leak bench with both pixels read vfd 195
+to 230 mV above fb at 10 nA. The net at 10 nA rose to +1.5 and +3.6 fA at tt but stayed at −7.0
+and −4.2 fA at ss_cold, because most of Mfb's gate current at that light is tunnelling into its
+channel, which does not follow vfd. The larger vfd also raised the net leakage at 70 C and
+30 pA by a fifth (tt 242 fA against 204 fA), which would raise the adaptation corner. The
+change was not kept.

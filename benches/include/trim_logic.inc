@@ -43,7 +43,9 @@ xbuf_trim0 trim0 b_trim0 vdd vss sg13g2_buf_1
 * Outputs to the fuse pins
 aresult [d_code4 d_code3 d_code2 d_code1 d_code0 d_done d_fault]
 + [code4 code3 code2 code1 code0 done fault] trim_dac
-.model trim_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=1n t_fall=1n)
+* Bridge edges of 0.1 ns, near a flip-flop's own. With 1 ns edges the buffers' inputs sat between
+* the rails longer, and a trim took about 5% more Newton iterations.
+.model trim_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=0.1n t_fall=0.1n)
 
 .ends trim_logic
 

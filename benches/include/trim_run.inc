@@ -1,0 +1,38 @@
+* Whole-circuit trim under trim_ctrl at 1 nA uniform light, with its measures
+
+* ngspice cuts trtol to 1 for every device once XSPICE parts are present, which triples the
+* time points of the clocked runs. xtrtol keeps the default of 7.
+* Trapezoidal integration takes about a fifth fewer time points than gear at the same
+* tolerances. Its one recorded stop, at ss_cold with "trouble with node iref", came before
+* the reference pin had its capacitance.
+.option method=trap reltol=1e-4 itl1=500 xtrtol=7
+
+.include trim_stimulus.inc
+
+* The trim ends near 9.35 ms. The offset is read at the end of the wait, with the DAC at code 16,
+* and again after done with the trimmed code in place.
+.control
+set num_threads=1
+
+* No transient operating point. ngspice falls back on it silently, and it leaves fb
+* wherever the supply ramp put it, so a failed operating point must stop the run.
+optran 1 1 1 0 0 0
+save v(out_a) v(out_b) v(done) v(fault) v(code4) v(code3) v(code2) v(code1) v(code0)
+
+* The clock edges set the step. A step limit of 10 us only added points between them.
+tran 10u 10m 0 50u
+let difference = v(out_a) - v(out_b)
+meas tran offset16 avg difference from=1.1m to=1.2m
+meas tran residual avg difference from=9.6m to=10m
+meas tran done_at when v(done)=0.6 rise=1
+meas tran faulted find v(fault) at=9.9m
+.include trim_code.inc
+let residual_mv = 1000 * abs(residual)
+let offset16_mv = 1000 * offset16
+let fault_flag = faulted gt 0.6
+echo "fault = $&fault_flag"
+echo "offset16_mv = $&offset16_mv"
+let done_ms = 1000 * done_at
+echo "done_ms = $&done_ms"
+echo "residual_mv = $&residual_mv"
+.endc
