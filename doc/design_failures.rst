@@ -83,6 +83,9 @@ method = trap the ss_cold run stopped earlier with "trouble with node iref". The
 diode's node had no capacitance but its gates, so every clock edge's coupling moved it.
 Fix: the benches give the reference pin 1 pF, as a pad and the bench's wiring would. Both
 failing samples then complete, and the trim row ran through its 30 samples without a stop.
+With the reference pin loaded, the trim and drift benches moved to method = trap, which takes
+about a fifth fewer Newton iterations than gear. Under .ci/run on commit 1575026 the 30 trim
+samples, the three function runs and the 10 drift samples all ran through on it.
 
 Adaptive element
 ----------------
@@ -161,11 +164,12 @@ hold the adaptation corner.
 Operating point at 0 C on some samples
 --------------------------------------
 
-This one is still open. In the drift bench, 4 of 10 mismatch samples at tt fail their operating
-point when the temperature steps to 0 C (CI run on a90d819), and the leak bench's operating
-point at tt and 0 C failed once as well. Since a failed operating point stops the analysis,
-these samples give no drift figure. The femtoampere node fb is the likely cause, as before;
-nodesets taken from the 27 C solution are the next thing to try.
+In the drift bench, 4 of 10 mismatch samples at tt failed their operating point when the
+temperature stepped to 0 C (CI run on a90d819), and the leak bench's operating point at tt and
+0 C failed once as well. Since a failed operating point stops the analysis, these samples gave
+no drift figure. The femtoampere node fb was the likely cause. With the second-cut adaptive
+node, whose net leakage keeps one sign over most of the range, all 10 samples solve at 0, 27 and
+70 C under .ci/run on commits 5af4d9e and 1575026, so no nodeset was needed.
 
 Net fb leakage at 10 nA, 0 and 27 C
 -----------------------------------
@@ -179,3 +183,14 @@ and −4.2 fA at ss_cold, because most of Mfb's gate current at that light is tu
 channel, which does not follow vfd. The larger vfd also raised the net leakage at 70 C and
 30 pA by a fifth (tt 242 fA against 204 fA), which would raise the adaptation corner. The
 change was not kept.
+
+Photodiode tracks beside the pixel outputs
+------------------------------------------
+
+The first routing channel of the drawn core ran the pd and src tracks next to the pixel output
+and buffer output tracks. The extracted core had 9.2 fF between pd_a and pix_a and 6.9 fF
+between src_a and out_a, which the amplifier's gain multiplies at pd. Under .ci/run on commit
+1575026 the bandwidth at 100 pA fell to 1230, 1199 and 1353 Hz (schematic 1551, 1499 and
+1538 Hz), and the receptor's margin at tt rose from 59.4 to 71.5 deg. Fix: the pd and src
+tracks run at the bottom of the channel, below the supply tracks. The coupling fell to 0.34 fF,
+and `signoff sim` at tt on the extracted core read 1457 Hz and 60.8 deg.

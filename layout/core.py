@@ -15,11 +15,12 @@ SUPPLY_WIDTH = 2.0
 CELL_GAP = 6.0
 JOG_WIDTH = 0.5
 
-# Channel tracks from the top down, each a pixel A net and its pixel B twin on one line
+# Channel tracks from the top down, each a pixel A net and its pixel B twin on one line.
+# The photodiode nets run below the supplies, away from the outputs. Next to a pixel output
+# the amplifier's gain multiplies their coupling, which cut the bandwidth by a fifth when
+# they were neighbours.
 TRACKS = [
     ("pix_a", "pix_b"),
-    ("pd_a", "pd_b"),
-    ("src_a", "src_b"),
     ("out_a", "out_b"),
     ("fbk_a", "fbk_b"),
     ("tapd_a", "tapd_b"),
@@ -28,6 +29,8 @@ TRACKS = [
     ("vbe",),
     ("vdd",),
     ("vss",),
+    ("src_a", "src_b"),
+    ("pd_a", "pd_b"),
 ]
 
 CORE_PORTS = ["vdd", "vss", "pd_a", "pd_b", "src_a", "src_b", "out_a", "out_b", "fbk_a", "fbk_b",

@@ -23,31 +23,39 @@ plain ngspice decks (benches/). Design notes are in doc/.
 
 ## Results
 
-All figures are from the schematic, at the corners of the sign-off configuration (tt at
-1.2 V and 27 C, ss_cold at 1.14 V and 0 C, ff_hot at 1.32 V and 70 C). The bench column names
-the deck in benches/ that made each figure. The figures come from one `signoff run
-signoff/rodeye_pair.toml` under .ci/run on commit 5af4d9e. The commit after it changes only
-the planted fault's header lines and this file. The trim code is printed beside the function
-residual. Rows still open are listed with their reasons in signoff/pending.
+The matched core (both photoreceptors and both buffers) is drawn and extracted, and every
+bench simulates it as extracted, with capacitance, while the bias, DAC and comparator are
+schematics. The corners are those of the sign-off configuration (tt at 1.2 V and 27 C, ss_cold
+at 1.14 V and 0 C, ff_hot at 1.32 V and 70 C). The bench column names the deck in benches/ that
+made each figure. The figures come from `signoff run signoff/rodeye_pair.toml` under .ci/run
+on commit 1575026. The trim code is printed beside the function residual. Rows still open are
+listed with their reasons in signoff/pending.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| phase | grating | 42 to 48 deg | 44.75 | 44.72 | 44.79 |
-| phase_mismatch, 10 samples a corner | grating | 42 to 48 deg |  |  | 44.66 to 44.97 over all 30 |
-| step (A and B) | step | 15 to 45 mV | 24.5 | 22.5 | 21.2 |
-| bandwidth at 100 pA | bandwidth | above 500 Hz | 1551 | 1499 | 1538 |
-| adaptation at 70 C | adaptation | at most 0.5 Hz | 0.181 | 0.108 | 0.311 |
-| adaptation_low_supply at 70 C, 1.14 V (our own row) | adaptation | at most 0.5 Hz | 0.179 | 0.108 | 0.398 |
+| phase | grating | 42 to 48 deg | 45.17 | 45.12 | 45.16 |
+| phase_mismatch, 10 samples a corner | grating | 42 to 48 deg |  |  | 45.04 to 45.25 over all 30 |
+| step (A and B) | step | 15 to 45 mV | 24.7 | 22.7 | 22.0 |
+| bandwidth at 100 pA | bandwidth | above 500 Hz | 1230 | 1199 | 1353 |
+| adaptation at 70 C | adaptation | at most 0.5 Hz | 0.169 | 0.104 | 0.278 |
+| adaptation_low_supply at 70 C, 1.14 V (our own row) | adaptation | at most 0.5 Hz | 0.165 | 0.104 | 0.351 |
 | quiescent | quiescent | at most 400 nA | 311 |  |  |
 | trim_span_low (code 0) | dac | at most -16 mV | -25.6 | -23.9 | -30.3 |
 | trim_span_high (code 31) | dac | at least 16 mV | 27.3 | 25.5 | 32.7 |
-| trim at 27 C, 10 samples a corner | trim | at most 2 mV |  |  | 0.019 to 1.03 over all 30 |
-| function_tt and function (code) | trim | at most 2 mV | 0.014 (15) | 0.027 (15) | 0.023 (15) |
-| receptor_margin at 100 pA, 0.3 nA, 1.1 nA | loop | at least 45 deg | 59.4, 77.2, 89.2 | 60.0, 78.4, 89.4 | loop gain below 1 at 100 pA and 0.3 nA, open |
-| buffer_margin | loop | at least 60 deg | 82.3 | 83.0 | not printed, open |
-| offset_untrimmed, 30 samples (stretch) | offset | reported | -17.1 to 16.9 |  |  |
-| offset_sigma, 30 samples (stretch) | offset | at most 5 mV | 8.19, unmet |  |  |
-| trim_drift, 10 samples (stretch) | drift | at most 3 mV | 0.35 to 1.90, met |  |  |
+| trim at 27 C, 10 samples a corner | trim | at most 2 mV |  |  | 0.031 to 1.47 over all 30 |
+| function_tt and function (code) | trim | at most 2 mV | 0.008 (15) | 0.006 (15) | 0.020 (15) |
+| receptor_margin at 100 pA, 0.3 nA, 1.1 nA | loop | at least 45 deg | 71.5, 81.5, 90.2 | 70.9, 82.0, 90.3 | loop gain below 1 at 100 pA, open |
+| buffer_margin | loop | at least 60 deg | 82.4 | 83.1 | not printed, open |
+| offset_untrimmed, 30 samples (stretch) | offset | reported | -15.9 to 10.0 |  |  |
+| offset_sigma, 30 samples (stretch) | offset | at most 5 mV | 6.95, unmet |  |  |
+| trim_drift, 10 samples (stretch) | drift | at most 3 mV | 0.32 to 1.31, met |  |  |
+| trim_noise, seeded shot noise (our own stretch row) | trim_noise | at most 2 mV | 0.042 (15), met |  |  |
+
+The drawn core is judged on its own by `signoff run signoff/core.toml` in the same CI run.
+The PDK's KLayout DRC deck finds no error (density and antenna rules are not run), LVS
+matches, the core measures 129,071 um2 with 2,446 fF of extracted wiring capacitance, and our
+own row core_step reads 22.0 to 24.8 mV over the three corners. doc/layout.md describes the
+layout, and doc/core_layout.png shows it.
 
 ## Use
 
@@ -60,25 +68,34 @@ The tests of the measurement code run with:
 
     make test
 
+The core's layout is drawn by `make layout` (build/gds/core.gds, part of `make all`), and
+`make signoff` runs both sign-off configurations, signoff/rodeye_pair.toml and
+signoff/core.toml.
+
 Diagnostic runs that no row judges are make targets too: `make leak` and `make levels` (the
 adaptive node at every corner), `make noise` (noise at the comparator input beside the LSB),
 `make comparator` (trip points and kick), `make crossed` (the crossed corners, a few minutes
 on two cores) and `make powerup` (output settling after power-up, about 145 s of CPU).
 
 The project needs `signoff`, the project's sign-off tool, on the path, with ngspice 45,
-Icarus Verilog 13, Verilator 5 and the IHP SG13G2 kit under $PDK_ROOT. Only a run whose last line is
+Icarus Verilog 13, Verilator 5, Magic, Netgen, KLayout with its Python module and the IHP
+SG13G2 kit under $PDK_ROOT. Only a run whose last line is
 SIGNOFF PASS is signed off. While rows or parts are still open, the run ends SIGNOFF OPEN and
 signoff/pending lists each open item with its reason.
 
 ## Run time
 
-One whole-circuit trim run (`make trim`) took 208 s of CPU on one thread at tt on this
-machine (8 cores of a 2.0 GHz Xeon), where the first cut's run took 378 s. Seven votes a bit
-instead of 15 and one instance for each DAC bit made most of the difference. The whole of
-.ci/run on commit 5af4d9e took 1549 s of wall time and 10214 s of CPU on 8 cores, and an
-earlier run on 4fa4fe8 took 1459 s. The 33 trim runs and the 10 drift runs make up 95% of it,
-since each decision of the comparator is simulated with the kit's transistor models. The
-plan's aim of about 100 s for one trim run is not met yet.
+One whole-circuit trim run (`make trim`) took 198 s of CPU on one thread at tt on this
+machine (8 cores of a 2.0 GHz Xeon) with the extracted core, and 123 s with the core's
+schematic, where the first cut's run took 378 s. Seven votes a bit instead of 15, one instance
+for each DAC bit, trapezoidal integration and short logic edges made most of the difference.
+The extracted core costs more because it holds 74 transistors where the schematic has 46
+instances, since every finger of the replicas, the buffer pair and the mirrors is its own
+device. The plan's aim of about 100 s for one trim run is not met. The whole of .ci/run on
+commit 1575026 took 2249 s of wall time and 9805 s of CPU on 8 cores. That is over the
+30-minute aim, against 1549 s on 5af4d9e with the schematic core. With eight runs at once a
+trim run takes about 300 s of wall time here, and the trim, drift and function runs make up
+most of the CI.
 
 ## Design notes
 
@@ -90,4 +107,5 @@ plan's aim of about 100 s for one trim run is not met yet.
 | doc/adaptive_node.md | the adaptive node, its leakage and levels at every corner, and the shares of the untrimmed offset |
 | doc/trim_ctrl.md | trim controller ports, sequence, timing, number of votes and production wait |
 | doc/crossed_corners.md | the short benches at the crossings of process, supply, temperature and capacitors |
+| doc/layout.md | the drawn core, its floorplan, matching and checks |
 

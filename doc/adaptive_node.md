@@ -48,7 +48,7 @@ At ff, 70 C the lv nMOS threshold is lowest, Mfb's gate-source voltage is negati
 
 ## Shares of the untrimmed offset
 
-Each row is the sigma of out_a − out_b over the 30 mismatch samples of the offset bench at tt, with the kit's mismatch switched off (mm_ok = 0) on every device but the group named. The runs were made on copies of the present schematic netlists in scratch folders, and the scripts are not kept. All groups together give 8.19 mV, the figure of the offset_sigma row in CI.
+Each row is the sigma of out_a − out_b over the 30 mismatch samples of the offset bench at tt, with the kit's mismatch switched off (mm_ok = 0) on every device but the group named. The runs were made on copies of the present schematic netlists in scratch folders, and the scripts are not kept. All groups together give 8.19 mV, the figure of the offset_sigma row in CI while the core was simulated as a schematic. With the extracted core the row reads 6.95 mV (CI on 1575026). Its devices are other instances, with the replica and the buffer pair split into fingers, so the 30 samples are most likely other draws, and a sigma from 30 samples carries about 13% of sampling error.
 
 | Group | Sigma of out_a − out_b (mV) |
 |---|---|

@@ -23,7 +23,10 @@ Metal4 track per net and Metal3 jogs down to the pins on the top edges of the tr
 The amplifiers sit in the middle of the row, under the centre of the array, with buffer A to
 their left and buffer B, mirrored, to their right. Pixel A's nets and the shared nets leave the
 core on its left edge and pixel B's nets on its right edge, each as a labelled Metal4 pin. A
-pixel A net and its pixel B twin share one track, so both see the same wiring.
+pixel A net and its pixel B twin share one track, so both see the same wiring. The pd and src
+tracks run at the bottom of the channel, below the supply tracks, because the amplifier's gain
+multiplies any coupling between pd and a pixel output (Design failures, "Photodiode tracks
+beside the pixel outputs").
 
 ## Capacitor array
 

@@ -91,7 +91,11 @@ The noise bench (benches/noise.sp) runs .noise on out_a − out_b at the compara
 
 Near the balance point a majority of N decisions, each with Gaussian noise of sigma σ, decides like one decision with σ √(π/2N). The rounded mean of the two searches divides that by √2. For the fast noise to move the code by less than a quarter LSB at one sigma, N must be at least 4π (σ/LSB)². tt needs 6.8, so VOTES is 7, which gives 0.25 LSB there. The figures come from `signoff sim signoff/rodeye_pair.toml noise --corner C --samples 0` on the schematic at each corner.
 
-The part below 60 Hz is 0.69 mV rms (0.46 LSB) at tt and no number of votes reduces it, because the trim stores the noise of its own moment in the code. It is the largest noise term of the trimmed offset. Its main sources at tt are the flicker noise of the two receptor loads (0.51 mV each over the whole band) and of Mn and Mfb, with the channel shot noise of Mfb (0.35 mV each). The comparator's own noise is not in the .noise run, because the clocked latch has no small-signal operating point. The votes also set the CPU time of every whole-circuit trim. `make trim` took 208 s of CPU at tt on the present machine with the second-cut circuits, against 378 s for the first cut with 15 votes and one instance per DAC unit.
+The part below 60 Hz is 0.69 mV rms (0.46 LSB) at tt and no number of votes reduces it, because the trim stores the noise of its own moment in the code. It is the largest noise term of the trimmed offset. Its main sources at tt are the flicker noise of the two receptor loads (0.51 mV each over the whole band) and of Mn and Mfb, with the channel shot noise of Mfb (0.35 mV each). The comparator's own noise is not in the .noise run, because the clocked latch has no small-signal operating point. The votes also set the CPU time of every whole-circuit trim. `make trim` took 208 s of CPU at tt on the present machine with the second-cut circuits and gear integration, against 378 s for the first cut with 15 votes and one instance per DAC unit. The README gives the present figure.
+
+### Trim under shot noise
+
+The trim_noise bench (benches/trim_noise.sp) runs the same whole-circuit trim at tt with a seeded trrandom current source beside each photodiode. Each source holds Gaussian values for 5 us with a sigma of 5.66 pA, which gives a flat density of 2qI at 1 nA up to about 88 kHz and a new value for every decision. A hold of 1 us gave the same density to 440 kHz at twice the CPU time. The two sources draw independent values. The flicker noise below 60 Hz is not in it, since the bench's sources are white. Its stretch row, trim_noise, holds the residual to the 2 mV of the trim row. The README gives its figure from the last CI run.
 
 ## Co-simulation
 
