@@ -5,8 +5,8 @@ rodeye-pair drift of the trimmed offset from 0 to 70 C, trimmed at 27 C and held
 .include build/logic/trim_logic_verilator.inc
 * ngspice cuts trtol to 1 for every device once XSPICE parts are present, which triples the
 * time points of the clocked runs. xtrtol keeps the default of 7.
-* Trapezoidal integration as in the trim bench, see include/trim_run.inc.
-.option method=trap reltol=1e-4 itl1=500 xtrtol=7
+* Gear integration as in the trim bench, see include/trim_run.inc.
+.option method=gear reltol=1e-4 itl1=500 xtrtol=7
 
 .include include/trim_stimulus.inc
 

@@ -83,9 +83,12 @@ method = trap the ss_cold run stopped earlier with "trouble with node iref". The
 diode's node had no capacitance but its gates, so every clock edge's coupling moved it.
 Fix: the benches give the reference pin 1 pF, as a pad and the bench's wiring would. Both
 failing samples then complete, and the trim row ran through its 30 samples without a stop.
-With the reference pin loaded, the trim and drift benches moved to method = trap, which takes
-about a fifth fewer Newton iterations than gear. Under .ci/run on commit 1575026 the 30 trim
-samples, the three function runs and the 10 drift samples all ran through on it.
+With the reference pin loaded, we moved the trim and drift benches to method = trap, which
+takes about a fifth fewer Newton iterations than gear. Under .ci/run on commit 1575026 all trim
+and drift runs went through on it, but on commit 4258080, after the core's routing channel
+changed, ss_cold sample 6 of the trim row stopped with "timestep too small" at 6.25 ms, on a
+comparator clock edge. The same run with gear completes. Fix: the trim and drift benches stay
+on gear, and keep the other savings (a 50 us step limit and 0.1 ns logic edges).
 
 Adaptive element
 ----------------

@@ -2,10 +2,9 @@
 
 * ngspice cuts trtol to 1 for every device once XSPICE parts are present, which triples the
 * time points of the clocked runs. xtrtol keeps the default of 7.
-* Trapezoidal integration takes about a fifth fewer time points than gear at the same
-* tolerances. Its one recorded stop, at ss_cold with "trouble with node iref", came before
-* the reference pin had its capacitance.
-.option method=trap reltol=1e-4 itl1=500 xtrtol=7
+* Keep gear integration. Trapezoidal integration takes about a fifth fewer time points, but one
+* ss_cold mismatch sample stopped on it with "timestep too small" at a comparator clock edge.
+.option method=gear reltol=1e-4 itl1=500 xtrtol=7
 
 .include trim_stimulus.inc
 

@@ -88,7 +88,7 @@ signoff/pending lists each open item with its reason.
 One whole-circuit trim run (`make trim`) took 198 s of CPU on one thread at tt on this
 machine (8 cores of a 2.0 GHz Xeon) with the extracted core, and 123 s with the core's
 schematic, where the first cut's run took 378 s. Seven votes a bit instead of 15, one instance
-for each DAC bit, trapezoidal integration and short logic edges made most of the difference.
+for each DAC bit and short logic edges made most of the difference.
 The extracted core costs more because it holds 74 transistors where the schematic has 46
 instances, since every finger of the replicas, the buffer pair and the mirrors is its own
 device. The plan's aim of about 100 s for one trim run is not met. The whole of .ci/run on

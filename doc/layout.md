@@ -59,15 +59,15 @@ Mfb devices side by side at the centre, with the injectors beside them.
 
 Only the element's fb-side contact pad touches fb, 0.10 um2 of diffusion with 1.34 um of
 perimeter in each pixel (extracted netlist). The gates of Mfb and the injector reach fb through
-one poly contact. Matching is along x only. Pixel A's inner Mn node loops about 6 um under pixel
-B's pair, and pixel A's outer Mn devices have the bias stacks as neighbours, while pixel B's have
-pixel A's devices.
+one poly contact. Matching is along x only. The node between pixel A's two Mn devices is routed
+about 6 um under pixel B's Mn devices, and pixel A's outer Mn devices have the bias stacks as
+neighbours, while pixel B's have pixel A's devices.
 
 ## Buffer
 
 The input pair is one 36 um long pMOS diffusion with six 6 um fingers in the order dummy, fbk,
 in, in, fbk, dummy, which makes it common-centroid. The outer strips of that diffusion are the
-pair's drains, so the dummies sit on out. The two tail devices share one diffusion above the
+pair's drains, so the dummies sit on out and add their gate and junction capacitance there. The two tail devices share one diffusion above the
 pair, and the two mirror halves sit side by side below it. The 26 x 26 um load capacitor covers
 the cell, with its bottom plate on vss. Both buffers are the same cell, so both outputs carry
 the same dummies and the same load.
