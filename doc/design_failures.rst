@@ -87,7 +87,9 @@ With the reference pin loaded, we moved the trim and drift benches to method = t
 takes about a fifth fewer Newton iterations than gear. Under .ci/run on commit 1575026 all trim
 and drift runs went through on it, but on commit 4258080, after the core's routing channel
 changed, ss_cold sample 6 of the trim row stopped with "timestep too small" at 6.25 ms, on a
-comparator clock edge. The same run with gear completes. Fix: the trim and drift benches stay
+comparator clock edge. The same run completes with gear, and also with trap once the logic
+edges are 1 ns and the step limit 10 us again, so the stop comes from trap with the sharper
+edges. Fix: the trim and drift benches stay
 on gear, and keep the other savings (a 50 us step limit and 0.1 ns logic edges).
 
 Adaptive element

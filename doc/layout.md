@@ -83,3 +83,27 @@ schematics. The core's schematic has no estimated wire loads, since the extracti
 
 The planted layout fault, tests/faults/coupling_rows.patch, draws two rows of C_c units instead
 of three. LVS must fail on it.
+
+## Results
+
+Under .ci/run on commit c97fb3d, `signoff run signoff/core.toml` passed DRC, LVS and
+extraction and met core_step, and `signoff run signoff/rodeye_pair.toml` simulated the
+extracted core in every bench. The core measures 129,071 um2 with 2,451 fF of extracted wiring
+capacitance, most of it between the array's bottom plates and the substrate (about 1 pF on
+each fb, beside 36 pF of C_g). The table compares the extracted core with the schematic core
+and its estimated wire loads (.ci/run on commit 5af4d9e).
+
+| Row | Schematic, tt / ss_cold / ff_hot | Extracted, tt / ss_cold / ff_hot |
+|---|---|---|
+| phase, deg | 44.75 / 44.72 / 44.79 | 45.17 / 45.12 / 45.16 |
+| step, mV | 24.5 / 22.5 / 21.2 | 24.7 / 22.7 / 22.0 |
+| bandwidth at 100 pA, Hz | 1551 / 1499 / 1538 | 1457 / 1417 / 1470 |
+| adaptation at 70 C, Hz | 0.181 / 0.108 / 0.311 | 0.169 / 0.104 / 0.278 |
+| receptor margin at 100 pA, deg | 59.4 / 60.0 / open | 60.8 / 61.2 / open |
+| buffer margin, deg | 82.3 / 83.0 / open | 82.3 / 83.0 / open |
+
+The extracted netlist of that run holds 185 fF of wiring on each pixel output: 56 fF to vss,
+49 fF to its own fb, which adds about 1% to C_c, and 46 fF to the other pixel's output, since
+each output line crosses the other pixel's C_c strips. pd carries 22 fF. With the extracted
+core the bandwidth is 4 to 6% lower and the phase about 0.4 deg larger than with the schematic.
+
