@@ -2,8 +2,6 @@
 
 import sys
 
-import klayout.db as db
-
 import amplifiers
 import buffer
 import capacitors
@@ -64,10 +62,9 @@ def place_cell(kit, core, cell, x, y, mirror=False):
     box = cell.bbox()
     left, bottom, right = box.left * kit_module.DBU, box.bottom * kit_module.DBU, box.right * kit_module.DBU
     if mirror:
-        trans = db.Trans(db.Trans.M90, kit_module.um(x + right), kit_module.um(y - bottom))
-        core.insert(db.CellInstArray(cell.cell_index(), trans))
-        return x - left, y - bottom
-    kit.place(core, cell, x - left, y - bottom)
+        kit.place(core, cell, x + right, y - bottom, rotation=180, mirror=True)
+    else:
+        kit.place(core, cell, x - left, y - bottom)
     return x - left, y - bottom
 
 
@@ -82,7 +79,6 @@ def draw(kit):
     buf_box = buffer_cell.bbox()
     amp_width = amp_box.width() * kit_module.DBU
     buf_width = buf_box.width() * kit_module.DBU
-    row_height = max(amp_box.height(), buf_box.height()) * kit_module.DBU
     array_centre = capacitors._x(capacitors.COLUMNS) / 2 - (capacitors.PITCH - capacitors.UNIT) / 2
     amp_x = array_centre - amp_width / 2
     buffer_a_x = amp_x - CELL_GAP - buf_width
@@ -97,22 +93,17 @@ def draw(kit):
         width = SUPPLY_WIDTH if nets[0] in supplies else TRACK_WIDTH
         y -= TRACK_PITCH - TRACK_WIDTH + width
         track_y.append((nets, y + width / 2, width))
-    channel_bottom = y - 2.0
-    row_top = channel_bottom
-    row_bottom = row_top - row_height
+    row_top = y - 2.0
 
-    offsets = {}
+    # Cells, buffer B mirrored, and their pins under the core's net names
     at = {}
     ox, oy = place_cell(kit, core, amplifier_cell, amp_x, row_top - amp_box.height() * kit_module.DBU)
     at.update(placed_pins(kit, amplifier_cell, ox, oy, False, {}))
-    ox, oy = place_cell(kit, core, buffer_cell, buffer_a_x, row_top - buf_box.height() * kit_module.DBU)
-    for name, points in placed_pins(kit, buffer_cell, ox, oy, False,
-                                    {"in": "pix_a", "out": "out_a", "fbk": "fbk_a", "tapd": "tapd_a"}).items():
-        at.setdefault(name, []).extend(points)
-    ox, oy = place_cell(kit, core, buffer_cell, buffer_b_x, row_top - buf_box.height() * kit_module.DBU, mirror=True)
-    for name, points in placed_pins(kit, buffer_cell, ox, oy, True,
-                                    {"in": "pix_b", "out": "out_b", "fbk": "fbk_b", "tapd": "tapd_b"}).items():
-        at.setdefault(name, []).extend(points)
+    for pixel, x, mirror in (("a", buffer_a_x, False), ("b", buffer_b_x, True)):
+        ox, oy = place_cell(kit, core, buffer_cell, x, row_top - buf_box.height() * kit_module.DBU, mirror)
+        rename = {"in": f"pix_{pixel}", "out": f"out_{pixel}", "fbk": f"fbk_{pixel}", "tapd": f"tapd_{pixel}"}
+        for name, points in placed_pins(kit, buffer_cell, ox, oy, mirror, rename).items():
+            at.setdefault(name, []).extend(points)
     kit.place(core, capacitor_cell, 0, 0)
 
     left_edge = min(buffer_a_x, -30.0) - 4.0
