@@ -30,6 +30,8 @@ The leak bench (`make leak`) prints each current on fb of pixel A at 30 pA, 1 nA
 | ff_hot, 27 | 121.8, 102.4, 13.2 | 121 | 3 | 13 | −84 to −17 | 153 to 388 | −0.4 to 0.0 |
 | ff_hot, 70 | 369.8, 312.6, 124.1 | 91 | 205 | 43 | −87 to −39 | 127 to 335 | −0.5 to 1.1 |
 
+The table above was made before the core was drawn, with the core's schematic and its estimated wire loads. The leak bench still reads the schematic pixels. The levels bench now reads the extracted core, and its levels differ, most at 10 nA. With `signoff sim signoff/rodeye_pair.toml levels --corner C --samples 0` on commit 586ed55 the pixel output spans 278 to 554 mV at tt and 27 C (schematic 271 to 526), out − fb reaches +34 mV at 10 nA there (schematic +5) and +63 mV at ss_cold, 0 C and 10 nA (schematic +34), and the buffer's error from 100 pA to 3 nA stays within 1.1 mV at every corner. The table has not yet been rebuilt from the extracted core.
+
 ## Against the targets
 
 | Target | Status |
