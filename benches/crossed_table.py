@@ -58,8 +58,9 @@ def main():
     rows = rows_by_figure()
 
     print("# Short benches at crossed corners\n")
-    print("Each cell is one schematic run of `signoff sim CONFIG BENCH --corner CORNER --samples 0 "
-          f"--at vdd=VDD --at temp=TEMP --out {runs}/CASE/BENCH`.\n")
+    print("Each cell is one run of `signoff sim CONFIG BENCH --corner CORNER --samples 0 "
+          f"--at vdd=VDD --at temp=TEMP --out {runs}/CASE/BENCH`, which simulates the core as "
+          "extracted from its layout and the other blocks as schematics.\n")
     print("| Case | Configuration | Corner | Supply | Temperature |")
     print("|---|---|---|---|---|")
     for case, config, corner, vdd, temp in cases:

@@ -97,6 +97,19 @@ The part below 60 Hz is 0.69 mV rms (0.46 LSB) at tt and no number of votes redu
 
 The trim_noise bench (benches/trim_noise.sp) runs the same whole-circuit trim at tt with a seeded trrandom current source beside each photodiode. Each source holds Gaussian values for 5 us with a sigma of 5.66 pA, which gives a flat density of 2qI at 1 nA up to about 88 kHz and a new value for every decision. A hold of 1 us gave the same density to 440 kHz at twice the CPU time. The two sources draw independent values. The flicker noise below 60 Hz is not in it, since the bench's sources are white. Its stretch row, trim_noise, holds the residual to the 2 mV of the trim row. The README gives its figure from the last CI run.
 
+## Run time of a trim
+
+A whole-circuit trim at tt with the extracted core takes 174 s of CPU, against the aim of 100 s. We profiled one run with `rusage all` in a copy of the trim deck from `signoff sim signoff/rodeye_pair.toml trim --corner tt --samples 0` on commit 4e1fb06. It took 14,906 accepted and 3,257 rejected time points, 64,135 Newton iterations and 183 s of transient analysis, of which 158 s went to loading the matrix, that is to evaluating the PSP models of about 220 devices. A clock period without a comparator decision takes about 38 time points and one with a decision about 175, most of them in the 100 ns after each clock edge, where the kit buffer, the StrongARM stage and the latch switch. The time therefore follows the number of decisions and the number of devices, and the matrix solve is only 7% of it.
+
+| Attempt | Time points | CPU (s) | Kept |
+|---|---|---|---|
+| the run above | 14,906 | 184 | yes |
+| the 638 capacitor units of the extracted core merged into one instance for each pair of nets | 14,903 | 181 | no, no gain |
+| truncation tolerance twice ngspice's default (xtrtol = 14) | 12,440 | 169 | no |
+| truncation tolerance four times the default (xtrtol = 30) | 10,257 | 149 | no |
+
+Both looser truncation tolerances left the code at 15 and moved the residual by less than 0.4 uV, but they give up accuracy on every clocked bench for a gain that still misses the aim, so we kept the default. The attempts ran two at a time on the same machine, so their CPU times carry a few percent of load. The earlier savings (7 votes instead of 15, one instance for each DAC bit, short logic edges, gear with a 50 us step limit) are in the section on the number of votes and in doc/design_failures.rst. Fewer votes would cut the time in proportion, but tt needs 7 for the noise.
+
 ## Co-simulation
 
 The whole-circuit benches run the controller in ngspice through d_cosim and Icarus. benches/logic/trim_wrapper.sv packs the ports into one input and one output vector, takes the fuse code as bench inputs and adds a bench-only power-on reset. `make logic` compiles it to build/logic/trim_wrapper.vvp. benches/include/trim_logic.inc instantiates it, lists the bit order of both vectors and drives the analog pins through sg13g2_buf_1 cells.
