@@ -8,6 +8,7 @@ CROSSED_RUNS ?= build/crossed/runs
 POWERUP_RUNS ?= build/powerup
 
 include mk/logic.mk
+include mk/model.mk
 
 .PHONY: all test layout layout-plot trim leak levels noise comparator crossed powerup signoff clean
 

@@ -198,7 +198,9 @@ module trim_ctrl #(
       sample <= cmp_out;
   end
 
-  // Mission mode takes the code from the fuses.
-  assign trim = use_fuse ? fuse_code : trial;
+  // Mission mode takes the code from the fuses, with no clock needed.
+  // Reset holds trim at 0 in mission mode too, so that no output follows the fuse pins while
+  // rst_n is low.
+  assign trim = (use_fuse && rst_n) ? fuse_code : trial;
 
 endmodule

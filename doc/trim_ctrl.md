@@ -46,7 +46,8 @@ The half cell must lower out_a by half an LSB, which moves the balance point of 
 | start held high through reset | ignored until start has gone low |
 | start edge during a trim | the trim is abandoned and a new one begins |
 | rst_n low during a trim | the trim is abandoned, all outputs return to 0 |
-| use_fuse high | trim = fuse_code at once, the sequencer goes idle two clocks later and ignores start, code, done and fault keep their values |
+| use_fuse high | trim = fuse_code at once while rst_n is high, the sequencer goes idle two clocks later and ignores start, code, done and fault keep their values |
+| rst_n low with use_fuse high | trim is 0 until rst_n rises, so that no output follows the fuse pins in reset |
 
 ## Comparator clock and sampling
 
