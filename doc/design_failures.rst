@@ -199,3 +199,25 @@ between src_a and out_a, which the amplifier's gain multiplies at pd. Under .ci/
 1538 Hz), and the receptor's margin at tt rose from 59.4 to 71.5 deg. Fix: the pd and src
 tracks run at the bottom of the channel, below the supply tracks. The coupling fell to 0.34 fF,
 and `signoff sim` at tt on the extracted core read 1457 Hz and 60.8 deg.
+
+Trim unknown in reset in mission mode
+-------------------------------------
+
+The reset test holds every input of trim_ctrl at x and pulls rst_n low. Its first run counted
+five unknown outputs, the bits of trim. In mission mode trim followed fuse_code through a
+multiplexer on use_fuse, also while rst_n was low, so with unknown fuse pins no reset made trim
+known, against the rule that every output is 0 after reset. Fix: the multiplexer also needs
+rst_n high. trim is 0 in reset and still follows the fuses without a clock afterwards, and the
+reset test reads 0 unknown outputs.
+
+Model step at ff_hot
+--------------------
+
+The first model bench fitted a linear model to the AC response at 1 nA. At tt and ss_cold its
++10% step agreed with the transistors' within 5%, but at ff_hot the transistors settled 12%
+higher (22.1 against 19.3 mV) and the step error read 13.2%. There the receptor's loop gain is
+low and rises as out moves up, since out is Mn's drain voltage. The mid-band gain at 20 Hz read
+0.138, 0.206 and 0.270 V per e-fold at 0.5, 1 and 2 nA, with the pixel output at 193, 219 and
+248 mV. Fix: the model's transient gain follows its output level by a factor fitted from those
+three points, 11.6 per volt at ff_hot and below 0.7 per volt at tt and ss_cold, and the step
+error reads 3.7, 3.7 and 6.4%.

@@ -14,7 +14,8 @@ from pathlib import Path
 import numpy as np
 
 from rodeye import waves
-from rodeye.model_fit import fit_pixel, slope_per_efold, step_error_pct
+from rodeye.model_fit import (fit_pixel, gain_expansion, power_exponent, slope_per_efold,
+                              step_error_pct)
 
 ROOT = Path.cwd()
 BENCH = ROOT / "benches" / "model"
@@ -22,8 +23,10 @@ STEP_AT = 5e-3
 STEP_END = 60e-3
 LIGHT = 1e-9
 AC_SIGNAL = 1e-12
-PARAMETERS = ("gain_transient_v", "gain_dc_v", "level_v", "f_hp_hz", "f0_per_amp_hz", "q",
-              "offset_a_v", "offset_b_v", "dac_low_v", "dac_high_v", "comparator_offset_v")
+LOW_LIGHT = 100e-12
+PARAMETERS = ("gain_transient_v", "gain_expansion_per_v", "gain_dc_v", "level_v", "f_hp_hz",
+              "f0_hz", "f0_exponent", "q", "offset_a_v", "offset_b_v", "dac_low_v",
+              "dac_high_v", "comparator_offset_v")
 
 _ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                     r"interrupted due to error|no such command|unable to open|"
@@ -82,13 +85,21 @@ def _printed(text, name):
     return float(values[0])
 
 
-def _dc_points(text):
-    points = re.findall(r"^fit_dc_point\s*=\s*(\S+)\s+(\S+)\s*$", text, re.M)
-    if len(points) != 2:
-        raise BenchError(f"expected two fit_dc_point lines, found {len(points)}")
+def _points(text):
+    """Light, pixel level and mid-band gain in volts per e-fold, at 0.5, 1 and 2 nA."""
+    found = re.findall(r"^fit_point\s*=\s*(\S+)\s+(\S+)\s+(\S+)\s*$", text, re.M)
+    if len(found) != 3:
+        raise BenchError(f"expected three fit_point lines, found {len(found)}")
     scale = {"n": 1e-9, "p": 1e-12}
-    currents = [float(light[:-1]) * scale[light[-1]] for light, _ in points]
-    return np.array(currents + [LIGHT]), np.array([float(v) for _, v in points])
+    try:
+        lights = np.array([float(light[:-1]) * scale[light[-1]] for light, _, _ in found])
+        levels = np.array([float(level) for _, level, _ in found])
+        gains = np.array([float(gain) for _, _, gain in found]) * lights
+    except (KeyError, ValueError):
+        raise BenchError(f"a fit_point line cannot be read: {found}") from None
+    if not np.allclose(lights, [0.5e-9, LIGHT, 2e-9]):
+        raise BenchError(f"fit_point lights are {lights}, expected 0.5, 1 and 2 nA")
+    return lights, levels, gains
 
 
 def _response(path, light):
@@ -129,14 +140,18 @@ def fit(folder, header, netlist):
 
     frequency, response = _response(folder / "ac_1n.txt", LIGHT)
     pixel = fit_pixel(frequency, response)
-    parameters.update(gain_transient_v=pixel["gain_transient_v"], gain_dc_v=pixel["gain_dc_v"],
-                      f_hp_hz=pixel["f_hp_hz"], f0_per_amp_hz=pixel["f0_hz"] / LIGHT,
-                      q=pixel["q"])
-    frequency, response = _response(folder / "ac_100p.txt", 100e-12)
+    frequency, response = _response(folder / "ac_100p.txt", LOW_LIGHT)
     low_light = fit_pixel(frequency, response)
-
-    currents, pixels = _dc_points(text)
-    dc_slope = slope_per_efold(currents[:2], pixels)
+    lights, levels, gains = _points(text)
+    parameters.update(
+        gain_transient_v=pixel["gain_transient_v"],
+        gain_expansion_per_v=gain_expansion(levels[[0, 2]], gains[[0, 2]], levels[1], gains[1]),
+        gain_dc_v=pixel["gain_dc_v"],
+        f_hp_hz=pixel["f_hp_hz"],
+        f0_hz=pixel["f0_hz"],
+        f0_exponent=power_exponent(LOW_LIGHT, low_light["f0_hz"], LIGHT, pixel["f0_hz"]),
+        q=pixel["q"])
+    dc_slope = slope_per_efold(lights, levels)
 
     front = [f".include {header}", f".include {netlist}",
              f".include {ROOT / 'benches/include/supply.inc'}"]
@@ -145,7 +160,8 @@ def fit(folder, header, netlist):
     # The model decides high when in_a + comparator_offset_v > in_b, so its offset is minus the trip
     parameters["comparator_offset_v"] = -_trip(folder / "comparator.txt")
 
-    checks = {"fit_f0_100p_hz": low_light["f0_hz"], "fit_dc_slope_v": dc_slope}
+    checks = {"fit_f0_100p_hz": low_light["f0_hz"], "fit_q_100p": low_light["q"],
+              "fit_dc_slope_v": dc_slope}
     return parameters, checks
 
 

@@ -90,6 +90,37 @@ def slope_per_efold(currents, voltages):
     return float(slope)
 
 
+def gain_expansion(levels, gains, reference_level, reference_gain):
+    """Growth of the transient gain with the output level, per volt, through the reference point.
+
+    Fits gains / reference_gain - 1 = k (levels - reference_level) by least squares, as the
+    model's gain law dr/du = gain_transient (1 + k (r - level)) has it.
+    """
+    levels = np.asarray(levels, dtype=float)
+    gains = np.asarray(gains, dtype=float)
+    if levels.shape != gains.shape or levels.ndim != 1 or len(levels) < 1:
+        raise ValueError("need one gain for each level")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(gains))
+            and np.isfinite(reference_level) and np.isfinite(reference_gain)):
+        raise ValueError("levels and gains must be finite")
+    if reference_gain <= 0 or np.any(gains <= 0):
+        raise ValueError("gains must be positive")
+    offsets = levels - reference_level
+    if not np.any(offsets != 0):
+        raise ValueError("need a level away from the reference")
+    return float(np.sum(offsets * (gains / reference_gain - 1)) / np.sum(offsets ** 2))
+
+
+def power_exponent(x_low, y_low, x_high, y_high):
+    """Exponent a of y proportional to x to the power a, through two points."""
+    values = np.array([x_low, y_low, x_high, y_high], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError("both points need positive finite coordinates")
+    if x_low == x_high:
+        raise ValueError("the two points need different x")
+    return float(np.log(y_high / y_low) / np.log(x_high / x_low))
+
+
 def step_error_pct(time_a, wave_a, time_b, wave_b, step_at, end):
     """Largest difference of two step responses after the step, in percent of the first's peak.
 

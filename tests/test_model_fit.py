@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from rodeye.model_fit import fit_pixel, pixel_response, slope_per_efold, step_error_pct
+from rodeye.model_fit import (fit_pixel, gain_expansion, pixel_response, power_exponent,
+                              slope_per_efold, step_error_pct)
 
 TRUE = dict(gain_transient=0.21, gain_dc=0.012, f_hp=0.3, f0=900.0, q=0.62)
 FREQUENCY = np.logspace(-3, 6, 181)
@@ -105,3 +106,38 @@ def test_step_error_rejects_bad_input(spoil):
         time_other = time_other[::-1]
     with pytest.raises(ValueError):
         step_error_pct(time, wave, time_other, other, 5e-3, 60e-3)
+
+
+def test_gain_expansion_known_answer():
+    levels = np.array([0.193, 0.248])
+    gains = 0.2065 * (1 + 11.7 * (levels - 0.219))
+    assert gain_expansion(levels, gains, 0.219, 0.2065) == pytest.approx(11.7, rel=1e-9)
+    # A gain that falls as the level rises has a negative growth
+    falling = 0.2065 * (1 - 3.0 * (levels - 0.219))
+    assert gain_expansion(levels, falling, 0.219, 0.2065) == pytest.approx(-3.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("spoil", ["same level", "negative gain", "nan", "ragged"])
+def test_gain_expansion_rejects_bad_input(spoil):
+    levels = [0.193, 0.248]
+    gains = [0.14, 0.27]
+    if spoil == "same level":
+        levels = [0.219, 0.219]
+    elif spoil == "negative gain":
+        gains = [0.14, -0.27]
+    elif spoil == "nan":
+        gains = [0.14, float("nan")]
+    elif spoil == "ragged":
+        gains = [0.14]
+    with pytest.raises(ValueError):
+        gain_expansion(levels, gains, 0.219, 0.2065)
+
+
+def test_power_exponent_known_answer_in_both_orders():
+    assert power_exponent(100e-12, 988.0, 1e-9, 988.0 * 10 ** 0.43) == pytest.approx(0.43)
+    assert power_exponent(1e-9, 988.0 * 10 ** 0.43, 100e-12, 988.0) == pytest.approx(0.43)
+    assert power_exponent(100e-12, 2000.0, 1e-9, 1000.0) == pytest.approx(-np.log10(2))
+    with pytest.raises(ValueError):
+        power_exponent(1e-9, 988.0, 1e-9, 2000.0)
+    with pytest.raises(ValueError):
+        power_exponent(1e-9, -988.0, 2e-9, 2000.0)

@@ -36,13 +36,17 @@ echo "fit_offset_b_v = $&offset_b"
 echo "fit_common_v = $&common"
 set mid = "$&mid"
 
-* DC slope from 0.5 to 2 nA
-foreach light 0.5n 2n
+* Pixel level and mid-band gain at 0.5, 1 and 2 nA, for the DC slope and the gain's growth
+* with the output level
+foreach light 0.5n 1n 2n
   alter ipa dc=$light
   alter ipb dc=$light
   op
   let pixel = v(xdut.xcore.pix_a)
-  echo "fit_dc_point = $light $&pixel"
+  set pixel = "$&pixel"
+  ac lin 1 20 20
+  let midband = mag(v(out_a)) / 1p
+  echo "fit_point = $light $pixel $&midband"
 end
 alter ipa dc=1n
 alter ipb dc=1n

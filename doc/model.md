@@ -21,13 +21,18 @@ Real ports work in Icarus 13, so the bench drives the photocurrents as plain rea
 Each pixel sees its light in e-folds from 1 nA, x = ln(I / 1 nA). The adaptation state a follows x through a pole at f_hp_hz, and the logarithmic stage gives
 
     da/dt = 2 pi f_hp_hz (x - a)
-    r = level_v + gain_transient_v (x - a) + gain_dc_v a
+    r = level_v + gain_dc_v a + gain_transient_v (x - a)
 
-so the gain is gain_transient_v volts per e-fold well above f_hp_hz and gain_dc_v at DC. A second-order low-pass follows, whose natural frequency is proportional to the photocurrent:
+so the gain is gain_transient_v volts per e-fold well above f_hp_hz and gain_dc_v at DC. The transient gain also follows the output level. With d = r − level_v and k = gain_expansion_per_v, the receptor moves by dr/du = g(d) with u = x − a, where
 
-    y'' = w0^2 (r - y) - (w0 / q) y',    w0 = 2 pi f0_per_amp_hz I
+    g(d) = gain_transient_v (1 + k d)      for d >= 0
+    g(d) = gain_transient_v exp(k d)       for d < 0
 
-Together this is the transfer function from x to y
+so the gain rises in proportion above level_v and falls towards zero below it, and it never turns negative. With F(d) = ln(1 + k d) / (k gain_transient_v) above level_v and (1 − exp(−k d)) / (k gain_transient_v) below it, the light in e-folds that takes the receptor from level_v to d, the receptor stands where F(d) = F(gain_dc_v a) + u. For k = 0 this is the line above. The receptor's loop gain depends on Mn's drain voltage, which is the output itself, and where that loop gain is low (ff_hot) a +10% step sees about 12% more gain than the small signal at its start. The fit sets k from output levels within 30 mV of level_v, so far below 1 nA the exponential side is an assumption that no run checks. A second-order low-pass follows, whose natural frequency follows the photocurrent as a power law:
+
+    y'' = w0^2 (r - y) - (w0 / q) y',    w0 = 2 pi f0_hz (I / 1 nA)^f0_exponent
+
+For small signals and k = 0 this is the transfer function from x to y
 
     H(s) = (gain_transient_v s + gain_dc_v w_hp) / (s + w_hp) * w0^2 / (s^2 + s w0 / q + w0^2),    w_hp = 2 pi f_hp_hz
 
@@ -44,21 +49,23 @@ cmp_out starts unknown, because the SR latch can power up either way. An unknown
 
 ## Integration
 
-Both pixels advance in fixed steps of 100 ns, the adaptation state first and then the low-pass, whose slope is updated before its output (semi-implicit Euler). With an f0_per_amp_hz of 1.47e13 Hz/A, which puts the bandwidth row's 1457 Hz at 100 pA and lies above every fitted value, w0 times the step is about 0.01 at 1 nA and 0.1 at 10 nA. The model stops with $fatal above 0.1, since the explicit update would then drift from the low-pass it stands for. In a scratch run that is not kept, the nominal parameters gave a +10% step from 1 nA a peak of 24.57 mV, where the exact transfer function gives 24.59 mV.
+Both pixels advance in fixed steps of 100 ns, the adaptation state first and then the low-pass, whose slope is updated before its output (semi-implicit Euler). With the fitted f0, w0 times the step is about 0.002 at 1 nA and 0.005 at 10 nA. The model stops with $fatal above 0.1, since the explicit update would then drift from the low-pass it stands for. In a scratch run that is not kept, with the parameters of an earlier version of tests/cases/logic_nominal.params and k = 0, a +10% step from 1 nA peaked at 24.57 mV, where the exact transfer function gives 24.59 mV.
 
 A step that leaves every state of a pixel unchanged means that the pixel has settled, and its loop then sleeps until the photocurrent changes. A still pair therefore costs nothing, which keeps the 210 s production wait of the logic bench cheap. A moving pair costs ten million steps per second of simulated time.
 
 ## Parameters
 
-Every parameter comes from a text file named by the plusarg `+model_params=PATH`, one `name value` pair a line in SI units. Lines starting with # are comments. The model has no default for any parameter and stops with $fatal when the plusarg is missing, the file cannot be opened, a line cannot be read as a name and one number, a name is unknown or given twice, or a name is missing. It also stops when f_hp_hz, f0_per_amp_hz or q is not positive, or when dac_high_v is not above dac_low_v, since the controller clears a bit when out_a is too high.
+Every parameter comes from a text file named by the plusarg `+model_params=PATH`, one `name value` pair a line in SI units. Lines starting with # are comments. The model has no default for any parameter and stops with $fatal when the plusarg is missing, the file cannot be opened, a line cannot be read as a name and one number, a name is unknown or given twice, or a name is missing. It also stops when gain_transient_v, f_hp_hz, f0_hz or q is not positive, when gain_expansion_per_v is negative, or when dac_high_v is not above dac_low_v, since the controller clears a bit when out_a is too high.
 
 | Name | Unit | Meaning |
 |---|---|---|
 | gain_transient_v | V | pixel output per e-fold of photocurrent above the adaptation corner |
+| gain_expansion_per_v | 1/V | growth of the transient gain for each volt of pixel output above level_v |
 | gain_dc_v | V | pixel output per e-fold at DC |
 | level_v | V | pixel DC output at 1 nA |
 | f_hp_hz | Hz | pole of the adaptation |
-| f0_per_amp_hz | Hz/A | natural frequency of the low-pass per ampere of photocurrent |
+| f0_hz | Hz | natural frequency of the low-pass at 1 nA |
+| f0_exponent | | power of the photocurrent that the natural frequency follows |
 | q | | quality factor of the low-pass |
 | offset_a_v, offset_b_v | V | offsets of buffers A and B |
 | dac_low_v, dac_high_v | V | shift of out_a against out_b at codes 0 and 31 with half low |
@@ -114,17 +121,21 @@ The model bench (`python3 -m rodeye.model_bench`, the command bench model in sig
 |---|---|
 | level_v, offset_a_v, offset_b_v | operating point at 1 nA and code 15, the pixel output and each buffer's output less its pixel's |
 | dac_low_v, dac_high_v | out_a − out_b at codes 0 and 31 less its value at code 15 |
-| gain_transient_v, gain_dc_v, f_hp_hz, f0_per_amp_hz, q | a fit of H(s) above to the AC response of out_a at 1 nA from 1 mHz to 1 MHz, on its complex logarithm, with f0_per_amp_hz the fitted f0 over 1 nA |
+| gain_transient_v, gain_dc_v, f_hp_hz, f0_hz, q | a fit of H(s) above to the AC response of out_a at 1 nA from 1 mHz to 1 MHz, on its complex logarithm |
+| f0_exponent | the same fit at 100 pA, from the two values of f0 |
+| gain_expansion_per_v | the gain of out_a at 20 Hz and the pixel level at 0.5, 1 and 2 nA, a least-squares line of the gain's relative change against the level's change through the point at 1 nA |
 | comparator_offset_v | the comparator alone at the output level, swap low, clocked at 100 kHz while in_a ramps from 1 mV below in_b to 1 mV above it, minus the difference where its decisions turn high |
 
-It then runs the step of the step bench on the transistors and on the model, in Icarus through benches/model/step_tb.sv, and prints step_error_pct, the largest difference of the two responses from the step to 60 ms in percent of the transistors' peak. It also prints the fitted parameters, the f0 of a fit at 100 pA and the slope of the pixel's DC level from 0.5 to 2 nA beside gain_dc_v.
+It then runs the step of the step bench on the transistors and on the model, in Icarus through benches/model/step_tb.sv, and prints step_error_pct, the largest difference of the two responses from the step to 60 ms in percent of the transistors' peak. It also prints the fitted parameters, f0 and q of the fit at 100 pA, and the slope of the pixel's DC level from 0.5 to 2 nA beside gain_dc_v.
 
-| Corner | gain_transient_v (V) | gain_dc_v (V) | f_hp_hz | f0 at 1 nA (Hz) | q | f0 at 100 pA (Hz) | step_error_pct |
-|---|---|---|---|---|---|---|---|
-| tt | 0.254 | 0.0384 | 0.051 | 2635 | 0.49 | 988 | 4.80 |
-| ss_cold | 0.233 | 0.0344 | 0.022 | 2586 | 0.47 | 962 | 4.95 |
-| ff_hot | 0.201 | 0.0390 | 0.280 | 3428 | 0.59 | 2119 | 13.2 |
+| Corner | gain_transient_v (V) | gain_expansion_per_v (1/V) | gain_dc_v (V) | f_hp_hz | f0_hz | f0_exponent | q at 1 nA and 100 pA | step_error_pct |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.254 | 0.68 | 0.0384 | 0.051 | 2635 | 0.43 | 0.49, 1.14 | 3.66 |
+| ss_cold | 0.233 | 0.60 | 0.0344 | 0.022 | 2586 | 0.43 | 0.47, 1.11 | 3.65 |
+| ff_hot | 0.201 | 11.6 | 0.0390 | 0.280 | 3428 | 0.21 | 0.59, 0.59 | 6.42 |
 
-The figures come from `signoff sim` of the bench at each corner with the core extracted, on the files of this change. At ff_hot the model misses the row's 10%. The transistors' step settles at 22.1 mV where the fitted small-signal gain gives 19.3 mV. At ff, 70 C the receptor's loop gain is low (the pending receptor_margin row), and it rises as out moves up, so a +10% step sees about 12% more gain than the small signal. A linear model fitted to the AC response cannot follow that, and the row stays open with this first attempt. The DC slope beside gain_dc_v agrees within 3% at every corner.
+The figures come from `signoff sim signoff/rodeye_pair.toml model --samples 0` at each corner with the core extracted, on the files of this change. The DC slope beside gain_dc_v agrees within 3% at every corner. q is held at its 1 nA value, so below 1 nA at tt and ss_cold the model's low-pass is better damped than the pixel's. The DC level follows gain_dc_v from its 1 nA value in a straight line against the e-folds of light, while the pixel's DC curve flattens at low light. At ff_hot and 30 pA the model's pixel sits at 82 mV, where the levels bench reads 128 mV at 70 C.
 
-The fitted f0 does not follow the photocurrent in proportion. It moves as I to the power 0.43 from 100 pA to 1 nA at tt, so the model, fitted at 1 nA, puts the low-pass too low below 1 nA and too high above it. The step at 1 nA is not affected. The planted circuit fault tests/faults/output_wire_unit.patch types the estimated wire load on out_a as 15p. It raises step_error_pct at tt to 19.2%, because buffer A then adds a pole near the pixel's own, which the model's buffers do not have.
+The first version of the model had a fixed transient gain and an f0 in proportion to the photocurrent. Its step error was 4.8, 5.0 and 13.2% at tt, ss_cold and ff_hot, because at ff_hot the transistors' step settled at 22.1 mV where the small-signal gain gave 19.3 mV. The gain's growth with the output level, fitted from the three lights, closes that gap. The fitted f0 also followed the photocurrent only as its power 0.43 at tt, which the exponent now carries.
+
+The planted circuit fault tests/faults/output_wire_unit.patch types the estimated wire load on out_a as 15p. `signoff sim` of the model bench on a patched copy of these files read a step error of 20.8 to 22.0% over the three corners, because buffer A then adds a pole near the pixel's own, which the model's buffers do not have.
