@@ -16,10 +16,15 @@ set num_threads=1
 * No transient operating point. ngspice falls back on it silently, and it leaves fb
 * wherever the supply ramp put it, so a failed operating point must stop the run.
 optran 1 1 1 0 0 0
-save v(out_a) v(out_b) v(done) v(fault) v(code4) v(code3) v(code2) v(code1) v(code0)
+save v(out_a) v(out_b) v(done) v(fault) v(code4) v(code3) v(code2) v(code1) v(code0) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 * The clock edges set the step. A step limit of 10 us only added points between them.
 tran 10u 10m 0 50u
+
+* Waveforms for the datasheet's trim plot
+set wr_vecnames
+set wr_singlescale
+wrdata trim.txt v(out_a) v(out_b) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(done)
 let difference = v(out_a) - v(out_b)
 meas tran offset16 avg difference from=1.1m to=1.2m
 meas tran residual avg difference from=9.6m to=10m
