@@ -9,6 +9,7 @@ POWERUP_RUNS ?= build/powerup
 
 include mk/logic.mk
 include mk/model.mk
+include mk/flow.mk
 
 .PHONY: all test layout layout-plot trim leak levels noise comparator crossed powerup signoff clean
 

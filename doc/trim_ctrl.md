@@ -121,4 +121,4 @@ ngspice lowers the case of the sim_args path, so the project path must not conta
 
 ## Synthesis
 
-The design has 76 flip-flops, one of them on the falling edge of clk for the sampling, and the clock-gate latch. cmp_clk leaves as a gated copy of clk, so the flow declares it as a generated clock.
+The RTL has 75 flip-flops, one of them on the falling edge of clk for the sampling, and the clock-gate latch (yosys after proc). The stock flow's netlist has 74, since synthesis merges half into swap, which always hold the same value. cmp_clk leaves as a gated copy of clk, so the flow declares it as a generated clock. doc/flow.md describes the flow and its figures.
