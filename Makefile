@@ -10,6 +10,7 @@ POWERUP_RUNS ?= build/powerup
 include mk/logic.mk
 include mk/model.mk
 include mk/flow.mk
+include mk/sweeps.mk
 
 .PHONY: all test layout layout-plot trim leak levels noise comparator crossed powerup signoff clean
 

@@ -1,0 +1,80 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "sweeps"))
+from model_params import NAMES, read_parameters, write_parameters  # noqa: E402
+from phase_sweep import small_signal_phase  # noqa: E402
+from yield_sweep import histogram, offset_sigma  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+
+TYPICAL = dict(gain_transient_v=0.254, gain_expansion_per_v=0.68, gain_dc_v=0.0384,
+               level_v=0.396, f_hp_hz=0.051, f0_hz=2635.0, f0_exponent=0.43, q=0.49,
+               offset_a_v=-6e-4, offset_b_v=-6e-4, dac_low_v=-0.0256, dac_high_v=0.0273,
+               comparator_offset_v=0.0)
+
+
+def test_parameters_round_trip(tmp_path):
+    path = tmp_path / "model.params"
+    write_parameters(path, TYPICAL)
+    assert read_parameters(path) == pytest.approx(TYPICAL, rel=1e-8)
+
+
+@pytest.mark.parametrize("spoil", ["missing", "twice", "unknown", "garbled", "extra field"])
+def test_parameters_reject_bad_files(tmp_path, spoil):
+    lines = [f"{name} {TYPICAL[name]}" for name in NAMES]
+    if spoil == "missing":
+        lines.pop(3)
+    elif spoil == "twice":
+        lines.append(lines[0])
+    elif spoil == "unknown":
+        lines.append("gain_ac_v 0.2")
+    elif spoil == "garbled":
+        lines[2] = "gain_dc_v 0.03x"
+    elif spoil == "extra field":
+        lines[5] = "f0_hz 2635 Hz"
+    path = tmp_path / "model.params"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        read_parameters(path)
+
+
+def test_brighter_pixel_lags_less():
+    # Pixel B 20% brighter has the higher f0, so it lags less at high frequency
+    dim = small_signal_phase(TYPICAL, 1e-9, 300.0)
+    bright = small_signal_phase(TYPICAL, 1.2e-9, 300.0)
+    assert bright > dim
+    # Known answer at 1 nA and 300 Hz, the low-pass lag of f0 = 2635 Hz and q = 0.49
+    ratio = 300.0 / 2635.0
+    lag = math.degrees(math.atan2(ratio / 0.49, 1 - ratio ** 2))
+    assert dim == pytest.approx(-lag, abs=0.05)
+
+
+def test_offset_sigma_reads_only_the_untrimmed_rows():
+    sigma, count = offset_sigma(CASES / "offset_values.csv")
+    assert count == 12
+    assert sigma == pytest.approx(1e-3 * math.sqrt(12 / 11), rel=1e-9)
+
+
+def test_offset_sigma_needs_ten_samples(tmp_path):
+    path = tmp_path / "values.csv"
+    lines = (CASES / "offset_values.csv").read_text().splitlines()
+    path.write_text("\n".join(lines[:8]) + "\n")
+    with pytest.raises(ValueError):
+        offset_sigma(path)
+    with pytest.raises(FileNotFoundError):
+        offset_sigma(tmp_path / "absent.csv")
+
+
+def test_histogram_counts_each_side_of_the_limit():
+    magnitudes = np.array([0.1, 0.3, 0.3, 1.99, 2.0, 2.01, 5.0])
+    rows = dict(histogram(magnitudes))
+    assert rows["0.00 to 0.25"] == 1
+    assert rows["0.25 to 0.50"] == 2
+    assert rows["1.75 to 2.00"] == 2
+    assert rows["above 2.00"] == 2
+    assert sum(rows.values()) == len(magnitudes)
