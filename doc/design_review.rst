@@ -59,16 +59,16 @@ Findings of the first review
    * - 7
      - A production trim soon after power-up nulls an offset that later moves.
      - high
-     - trim_ctrl waits 2^wait_exp clocks after start. The power-up run that sizes the
-       production wait is not built yet.
-     - power-up run: not yet built (pending)
+     - trim_ctrl waits 2^wait_exp clocks after start. The power-up run sets the production
+       wait_exp to 21 (210 s at 10 kHz) from 93.9 s at ss and 27 C.
+     - power-up run (make powerup), doc/trim_ctrl.md; logic bench case production_wait
    * - 8
      - Comparator kickback turns unequal output loads into an offset that survives the swap.
      - medium
      - Buffer B carries a copy of the DAC at code 01111, and each buffer output carries an
        equal 1 pF capacitor.
      - comparator bench (make comparator), trip points at codes 0, 15 and 31 in both swap
-       states, which runs but whose figures are not trusted yet (pending); trim row, met on
+       states and the kick left at the next decision (doc/comparator.md); trim row, met on
        30 samples
    * - 9
      - CPU time of the whole check.
@@ -76,7 +76,8 @@ Findings of the first review
      - The DAC steers each bit through one switch pair, and each bit is one instance of the
        unit with m set to its weight. VOTES is 7, the smallest count that the noise bench
        supports. The clocked benches set xtrtol.
-     - CPU times in the README
+     - CPU times in the README and doc/trim_ctrl.md; one trim still takes 174 s against
+       the aim of 100 s (run_time in signoff/pending)
    * - 10
      - Step at ss_cold near 15 mV.
      - medium
@@ -100,7 +101,7 @@ Cases of the second review
      - medium
      - An equal 1 pF cap_cmim on each buffer output. The DAC steers each bit through one
        switch pair, so the junctions on out_a do not depend on the code.
-     - comparator bench at codes 0, 15 and 31, not trusted yet (pending)
+     - comparator bench at codes 0, 15 and 31 (doc/comparator.md)
    * - 2
      - The averaged code errs by a whole LSB, and with noise the residual passes 2 mV.
      - medium
@@ -108,8 +109,8 @@ Cases of the second review
        average round to nearest. The noise bench sets VOTES to 7, so that the noise above
        60 Hz moves the code by a quarter LSB at most at one sigma. The noise below 60 Hz,
        0.69 mV rms at tt, stays in the code whatever the votes.
-     - trim row; noise bench at every corner (signoff sim ... noise); a trim with seeded
-       photodiode noise is not yet built (pending)
+     - trim row; noise bench at every corner (signoff sim ... noise); trim_noise row, a
+       whole-circuit trim with seeded photodiode shot noise
    * - 3
      - A leakage budget that meets 70 C leaves no headroom at ss_cold.
      - high
@@ -122,8 +123,8 @@ Cases of the second review
      - A tester that holds start high never sees done if start is a level.
      - medium
      - start is synchronised and edge detected, and a held level is ignored until it has gone
-       low. The logic bench case that holds start high is not built yet.
-     - logic bench: not yet built (pending)
+       low.
+     - logic bench, case start_held (logic_bench row)
 
 Findings on the revised adaptive node
 -------------------------------------

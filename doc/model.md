@@ -134,8 +134,8 @@ It then runs the step of the step bench on the transistors and on the model, in 
 | ss_cold | 0.233 | 0.60 | 0.0344 | 0.022 | 2586 | 0.43 | 0.47, 1.11 | 3.65 |
 | ff_hot | 0.201 | 11.6 | 0.0390 | 0.280 | 3428 | 0.21 | 0.59, 0.59 | 6.42 |
 
-The figures come from `signoff sim signoff/rodeye_pair.toml model --samples 0` at each corner with the core extracted, on the files of this change. The DC slope beside gain_dc_v agrees within 3% at every corner. q is held at its 1 nA value, so below 1 nA at tt and ss_cold the model's low-pass is better damped than the pixel's. The DC level follows gain_dc_v from its 1 nA value in a straight line against the e-folds of light, while the pixel's DC curve flattens at low light. At ff_hot and 30 pA the model's pixel sits at 82 mV, where the levels bench reads 128 mV at 70 C.
+The figures come from the model bench at each corner with the core extracted, in `signoff run signoff/rodeye_pair.toml` under .ci/run on commit 7ab6cc5. The DC slope beside gain_dc_v agrees within 3% at every corner. q is held at its 1 nA value, so below 1 nA at tt and ss_cold the model's low-pass is better damped than the pixel's. The DC level follows gain_dc_v from its 1 nA value in a straight line against the e-folds of light, while the pixel's DC curve flattens at low light. At ff_hot and 30 pA the model's pixel sits at 82 mV, where the levels bench reads 128 mV at 70 C.
 
 The first version of the model had a fixed transient gain and an f0 in proportion to the photocurrent. Its step error was 4.8, 5.0 and 13.2% at tt, ss_cold and ff_hot, because at ff_hot the transistors' step settled at 22.1 mV where the small-signal gain gave 19.3 mV. The gain's growth with the output level, fitted from the three lights, closes that gap. The fitted f0 also followed the photocurrent only as its power 0.43 at tt, which the exponent now carries.
 
-The planted circuit fault tests/faults/output_wire_unit.patch types the estimated wire load on out_a as 15p. `signoff sim` of the model bench on a patched copy of these files read a step error of 20.8 to 22.0% over the three corners, because buffer A then adds a pole near the pixel's own, which the model's buffers do not have.
+The planted circuit fault tests/faults/output_wire_unit.patch types the estimated wire load on out_a as 15p. Under it the model bench read a step error of 20.8 to 22.0% over the three corners in the fault check of the CI run on commit 7ab6cc5, because buffer A then adds a pole near the pixel's own, which the model's buffers do not have.
