@@ -4,6 +4,21 @@ rodeye-pair is a trimmed two-pixel adaptive photoreceptor front end for an optic
 small robots, on IHP SG13G2 at 1.14 to 1.32 V and 0 to 70 C. Its headline figure is the phase
 between the two pixels on a 10 Hz grating.
 
+Each pixel is Delbrück's adaptive logarithmic photoreceptor followed by a unity-gain buffer. At
+production test a small SAR controller trims the DC offset between the two buffered outputs
+through a 5-bit current DAC in buffer A's mirror, reading a StrongARM comparator placed across
+the outputs.
+
+```
+ pd_a ─► photoreceptor A ─► buffer A ─┬─► out_a ─┐      ┌────────────┐
+                              ▲ tapd   │          ├─► swap ─► StrongARM ├─► cmp_out
+                         trim_dac      │          │      └─────▲──────┘
+ pd_b ─► photoreceptor B ─► buffer B ─┴─► out_b ─┘            │ cmp_clk
+                         (DAC copy at 01111)
+ iref ─► bias ─► vbp (loads, tails), vbd (DAC units), vfd (Mfb drains), vbe (element bias)
+ clk 10 kHz ─► trim_ctrl ─► trim[4:0], half, swap, cmp_clk, code[4:0], done, fault
+```
+
 ## Results
 
 The figures come from `signoff run signoff/rodeye_pair.toml` under .ci/run on commit 7ab6cc5, with
@@ -36,27 +51,14 @@ The same CI run ended SIGNOFF PASS for the drawn core alone (`signoff/core.toml`
 extraction and our own row core_step) and SIGNOFF OPEN for the pair, with every planted fault
 caught. Only a run whose last line is SIGNOFF PASS is signed off.
 
-The tests of the measurement code and the sign-off of both configurations run with:
+The main job trims the whole circuit under trim_ctrl at the typical corner and prints the code
+and the residual offset. The second command builds everything and runs the tests of the
+measurement code.
 
+    make trim
     make test
-    make signoff
 
 ## Design
-
-Each pixel is Delbrück's adaptive logarithmic photoreceptor followed by a unity-gain buffer. At
-production test a small SAR controller trims the DC offset between the two buffered outputs
-through a 5-bit current DAC in buffer A's mirror, reading a StrongARM comparator placed across
-the outputs.
-
-```
- pd_a ─► photoreceptor A ─► buffer A ─┬─► out_a ─┐      ┌────────────┐
-                              ▲ tapd   │          ├─► swap ─► StrongARM ├─► cmp_out
-                         trim_dac      │          │      └─────▲──────┘
- pd_b ─► photoreceptor B ─► buffer B ─┴─► out_b ─┘            │ cmp_clk
-                         (DAC copy at 01111)
- iref ─► bias ─► vbp (loads, tails), vbd (DAC units), vfd (Mfb drains), vbe (element bias)
- clk 10 kHz ─► trim_ctrl ─► trim[4:0], half, swap, cmp_clk, code[4:0], done, fault
-```
 
 Every block is hand-written SPICE on the kit's lv MOS devices and MIM capacitors
 (circuits/), the matched core is drawn by klayout.db scripts (layout/), the trim controller is
@@ -67,14 +69,9 @@ beside the circuit's benches. Design notes are in doc/.
 
 ## Use
 
-The main job trims the whole circuit under trim_ctrl at the typical corner and prints the
-code and the residual offset:
-
-    make trim
-
 The core's layout is drawn by `make layout` (build/gds/core.gds, part of `make all`), and
 `make signoff` runs both sign-off configurations, signoff/rodeye_pair.toml and
-signoff/core.toml.
+signoff/core.toml, as CI does after `make test`.
 
 Diagnostic runs that no row judges are make targets too: `make leak` and `make levels` (the
 adaptive node at every corner), `make noise` (noise at the comparator input beside the LSB),
@@ -95,7 +92,8 @@ signoff/pending lists each open item with its reason.
 ## Run time
 
 The whole of .ci/run on commit 7ab6cc5 took 1724 s of wall time and 10,300 s of CPU on the 8
-cores of this machine, inside the 30-minute aim, in a fresh clone with an empty HOME. The 33
+cores of this machine, inside the 30-minute aim, in a fresh clone with an empty HOME. The run on
+commit 2557ad5, which changed only documents, took 1798 s, so the margin to the aim is thin. The 33
 trim runs, the 10 drift runs and the shot-noise trim make up most of it. One whole-circuit trim
 run (`make trim`) took 174 s of CPU on one thread at tt with the extracted core on commit
 c97fb3d, against the aim of about 100 s. doc/trim_ctrl.md gives its profile, where evaluating the transistor models
