@@ -221,3 +221,35 @@ low and rises as out moves up, since out is Mn's drain voltage. The mid-band gai
 248 mV. Fix: the model's transient gain follows its output level by a factor fitted from those
 three points, 11.6 per volt at ff_hot and below 0.7 per volt at tt and ss_cold, and the step
 error reads 3.7, 3.7 and 6.4%.
+
+Untrimmed offset sigma above 5 mV
+---------------------------------
+
+This one is still open, as the stretch row offset_sigma. The shares in doc/adaptive_node.md put
+the pixel load (4.74 mV), the Mn stack (4.32 mV) and Mfb (3.97 mV) first. We tried four changes
+of the photoreceptor's schematic, each in a scratch copy with the core simulated as its
+schematic, by `signoff sim` of the offset bench at tt over its 30 mismatch samples. The
+unchanged schematic read 8.20 mV there. None of the changes is in the design, since each would
+also change the drawn amplifiers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Sigma (mV)
+   * - load 2 x 8 um in place of 1 x 4 um, the same W/L and current
+     - 6.99
+   * - that load, and Mn as four 0.15 x 10 um devices in series
+     - 6.96
+   * - that load, and Mn as six devices in series
+     - 6.84
+   * - that load, and Mn as two parallel stacks of four, the W/L of the present stack
+     - 6.66
+
+A longer series stack hardly helps, because the top device sets the stack's current and the
+others act mostly as its source resistance. Two parallel stacks average as expected. With the
+load and Mn at these sizes Mfb's share of 3.97 mV is the largest left, and the shares add to
+about 5.8 mV. Halving it needs four times Mfb's gate area at the same W/L, which would also
+multiply its gate tunnelling on fb, 40 to 200 fA at 10 nA, by four and undo the node's leakage
+balance and the adaptation corner at 70 C. The trim removes the offset in any case (trim row,
+0.031 to 1.47 mV over 30 samples).
