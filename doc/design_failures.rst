@@ -246,10 +246,9 @@ also change the drawn amplifiers.
    * - that load, and Mn as two parallel stacks of four, the W/L of the present stack
      - 6.66
 
-A longer series stack hardly helps, because the top device sets the stack's current and the
-others act mostly as its source resistance. Two parallel stacks average as expected. With the
-load and Mn at these sizes Mfb's share of 3.97 mV is the largest left, and the shares add to
-about 5.8 mV. Halving it needs four times Mfb's gate area at the same W/L, which would also
+In these runs a longer series stack hardly helped, while two parallel stacks helped about as
+their area predicts. With the load and Mn at these sizes Mfb's share of 3.97 mV is the largest
+left, and scaling the shares by area gives about 5.8 mV in all. Halving it needs four times Mfb's gate area at the same W/L, which would also
 multiply its gate tunnelling on fb, 40 to 200 fA at 10 nA, by four and undo the node's leakage
 balance and the adaptation corner at 70 C. The trim removes the offset in any case (trim row,
 0.031 to 1.47 mV over 30 samples).
