@@ -76,7 +76,7 @@ Findings of the first review
      - The DAC steers each bit through one switch pair, and each bit is one instance of the
        unit with m set to its weight. VOTES is 7, the smallest count that the noise bench
        supports. The clocked benches set xtrtol.
-     - CPU times in the README and doc/trim_ctrl.md; one trim still takes 174 s against
+     - CPU times in the README and doc/trim_ctrl.md; one trim still takes 141 to 152 s against
        the aim of 100 s (run_time in signoff/pending)
    * - 10
      - Step at ss_cold near 15 mV.

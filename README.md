@@ -95,8 +95,8 @@ The whole of .ci/run on commit 7ab6cc5 took 1724 s of wall time and 10,300 s of 
 cores of this machine, inside the 30-minute aim, in a fresh clone with an empty HOME. The run on
 commit 2557ad5, which changed only documents, took 1798 s, so the margin to the aim is thin. The 33
 trim runs, the 10 drift runs and the shot-noise trim make up most of it. One whole-circuit trim
-run (`make trim`) took 174 s of CPU on one thread at tt with the extracted core on commit
-c97fb3d, against the aim of about 100 s. doc/trim_ctrl.md gives its profile, where evaluating the transistor models
+run (`make trim`) took 141 and 152 s of CPU in two runs on one thread at tt with the extracted
+core on commit 501a37d, with nothing else running, against the aim of about 100 s. doc/trim_ctrl.md gives its profile, where evaluating the transistor models
 takes 86% of the time, and the attempts to cut it.
 
 ## Design notes

@@ -100,7 +100,7 @@ The trim_noise bench (benches/trim_noise.sp) runs the same whole-circuit trim at
 
 ## Run time of a trim
 
-A whole-circuit trim at tt with the extracted core takes 174 s of CPU, against the aim of 100 s. We profiled one run with `rusage all` in a copy of the trim deck from `signoff sim signoff/rodeye_pair.toml trim --corner tt --samples 0` on commit 4e1fb06. It took 14,906 accepted and 3,257 rejected time points, 64,135 Newton iterations and 183 s of transient analysis, of which 158 s went to loading the matrix, that is to evaluating the PSP models of about 220 devices. A clock period without a comparator decision takes about 38 time points and one with a decision about 175, most of them in the 100 ns after each clock edge, where the kit buffer, the StrongARM stage and the latch switch. The time therefore follows the number of decisions and the number of devices, and the matrix solve is only 7% of it.
+A whole-circuit trim at tt with the extracted core took 141 and 152 s of CPU in two runs of `signoff sim signoff/rodeye_pair.toml trim --corner tt --samples 0` on commit 501a37d with nothing else running, and 174 s on commit c97fb3d, against the aim of 100 s. We profiled one run with `rusage all` in a copy of the trim deck from `signoff sim signoff/rodeye_pair.toml trim --corner tt --samples 0` on commit 4e1fb06. It took 14,906 accepted and 3,257 rejected time points, 64,135 Newton iterations and 183 s of transient analysis, of which 158 s went to loading the matrix, that is to evaluating the PSP models of about 220 devices. A clock period without a comparator decision takes about 38 time points and one with a decision about 175, most of them in the 100 ns after each clock edge, where the kit buffer, the StrongARM stage and the latch switch. The time therefore follows the number of decisions and the number of devices, and the matrix solve is only 7% of it.
 
 | Attempt | Time points | CPU (s) | Kept |
 |---|---|---|---|
