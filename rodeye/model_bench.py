@@ -16,6 +16,7 @@ import numpy as np
 from rodeye import waves
 from rodeye.model_fit import (fit_pixel, gain_expansion, power_exponent, slope_per_efold,
                               step_error_pct)
+from rodeye.model_params import NAMES, write_parameters
 
 ROOT = Path.cwd()
 BENCH = ROOT / "benches" / "model"
@@ -24,9 +25,6 @@ STEP_END = 60e-3
 LIGHT = 1e-9
 AC_SIGNAL = 1e-12
 LOW_LIGHT = 100e-12
-PARAMETERS = ("gain_transient_v", "gain_expansion_per_v", "gain_dc_v", "level_v", "f_hp_hz",
-              "f0_hz", "f0_exponent", "q", "offset_a_v", "offset_b_v", "dac_low_v",
-              "dac_high_v", "comparator_offset_v")
 
 _ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                     r"interrupted due to error|no such command|unable to open|"
@@ -165,13 +163,6 @@ def fit(folder, header, netlist):
     return parameters, checks
 
 
-def write_parameters(path, parameters):
-    missing = [name for name in PARAMETERS if name not in parameters]
-    if missing:
-        raise BenchError(f"parameters not fitted: {', '.join(missing)}")
-    path.write_text("".join(f"{name} {parameters[name]:.9g}\n" for name in PARAMETERS))
-
-
 def model_step(folder, parameters_file):
     """The model's +10% step, through Icarus, as time and out_a."""
     binary = folder / "model_step.vvp"
@@ -213,7 +204,7 @@ def main():
         print(f"model bench: {problem}", file=sys.stderr)
         return 1
 
-    for name in PARAMETERS:
+    for name in NAMES:
         print(f"{name} = {parameters[name]:.6g}")
     for name, value in checks.items():
         print(f"{name} = {value:.6g}")

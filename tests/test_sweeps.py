@@ -5,8 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from rodeye.model_params import NAMES, read_parameters, write_parameters
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "sweeps"))
-from model_params import NAMES, read_parameters, write_parameters  # noqa: E402
 from phase_sweep import small_signal_phase  # noqa: E402
 from yield_sweep import histogram, offset_sigma  # noqa: E402
 
@@ -22,6 +23,13 @@ def test_parameters_round_trip(tmp_path):
     path = tmp_path / "model.params"
     write_parameters(path, TYPICAL)
     assert read_parameters(path) == pytest.approx(TYPICAL, rel=1e-8)
+
+
+def test_parameters_write_needs_every_name(tmp_path):
+    partial = dict(TYPICAL)
+    del partial["q"]
+    with pytest.raises(ValueError):
+        write_parameters(tmp_path / "model.params", partial)
 
 
 @pytest.mark.parametrize("spoil", ["missing", "twice", "unknown", "garbled", "extra field"])

@@ -12,9 +12,11 @@ from pathlib import Path
 import numpy as np
 
 from rodeye import phase
+from rodeye.model_fit import pixel_response
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from model_params import commit, read_parameters  # noqa: E402
+from model_params import commit  # noqa: E402
+from rodeye.model_params import read_parameters  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 CONTRAST = 0.1
@@ -42,16 +44,13 @@ CASES = (
 
 def small_signal_phase(parameters, current, frequency):
     """Phase of the model's H(s) in degrees, linearised at the pixel's DC level."""
-    s = 2j * math.pi * frequency
     light = math.log(current / 1e-9)
     level = parameters["gain_dc_v"] * light
     expansion = parameters["gain_expansion_per_v"] * level
     gain = parameters["gain_transient_v"] * (1.0 + expansion if level >= 0 else math.exp(expansion))
-    w_hp = 2 * math.pi * parameters["f_hp_hz"]
-    w0 = 2 * math.pi * parameters["f0_hz"] * (current / 1e-9) ** parameters["f0_exponent"]
-    q = parameters["q"]
-    response = ((gain * s + parameters["gain_dc_v"] * w_hp) / (s + w_hp)
-                * w0 ** 2 / (s ** 2 + s * w0 / q + w0 ** 2))
+    f0 = parameters["f0_hz"] * (current / 1e-9) ** parameters["f0_exponent"]
+    response = pixel_response(frequency, gain, parameters["gain_dc_v"], parameters["f_hp_hz"], f0,
+                              parameters["q"])
     return math.degrees(cmath.phase(response))
 
 

@@ -11,7 +11,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from model_params import commit, read_parameters, write_parameters  # noqa: E402
+from model_params import commit  # noqa: E402
+from rodeye.model_params import read_parameters, write_parameters  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMIT_MV = 2.0
