@@ -1,8 +1,12 @@
 # rodeye-pair build, tests and sign-off
 
-PYTHON  ?= python3
-LAYOUT_PYTHON ?= python3
-SIGNOFF ?= signoff
+HOST_PYTHON ?= python3
+SIGNOFF_COMMAND ?= signoff
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+
+# Sign-off runs our measurement scripts as python3, so they find the environment's first
+SIGNOFF = PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(SIGNOFF_COMMAND)
 CONFIG  := signoff/rodeye_pair.toml
 CROSSED_RUNS ?= build/crossed/runs
 POWERUP_RUNS ?= build/powerup
@@ -12,19 +16,33 @@ include mk/model.mk
 include mk/flow.mk
 include mk/sweeps.mk
 
-.PHONY: all test layout layout-plot trim leak levels noise comparator crossed powerup signoff clean
+.PHONY: all venv test layout layout-plot trim leak levels noise comparator crossed powerup signoff clean
 
-all: logic layout
+all: venv logic layout
+
+# Python environment for the measurements and tests, from pyproject.toml
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	rm -rf $(VENV)
+	$(HOST_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test,layout]'
+	touch $@
+
+# Plotting adds matplotlib, for the datasheet's curves and the model sweeps
+$(VENV)/plotting: $(VENV)/installed
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test,layout,plot]'
+	touch $@
 
 # Matched core, drawn by script with the kit's PCells
 layout: build/gds/core.gds
 
-build/gds/core.gds: $(wildcard layout/*.py)
-	$(LAYOUT_PYTHON) layout/core.py $@
+build/gds/core.gds: $(wildcard layout/*.py) | venv
+	$(PYTHON) layout/core.py $@
 
 # Picture of the drawn core for the documents, committed as doc/core_layout.png
 layout-plot: build/gds/core.gds
-	$(LAYOUT_PYTHON) layout/plot.py $< doc/core_layout.png
+	$(PYTHON) layout/plot.py $< doc/core_layout.png
 
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -49,7 +67,7 @@ comparator: all
 # Each block's short benches at the crossings of process, supply, temperature and capacitors
 # that the specification's ranges allow, one table in build/crossed/table.md
 crossed: all
-	SIGNOFF=$(SIGNOFF) sh benches/crossed.sh $(CROSSED_RUNS)
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" sh benches/crossed.sh $(CROSSED_RUNS)
 
 # Settling of the outputs after power-up at the typical corner, for the trim wait
 powerup: all

@@ -20,7 +20,7 @@ optran 1 1 1 0 0 0
 set wr_vecnames
 set wr_singlescale
 op
-print v(out_a) v(out_b) v(xdut.xcore.xpa_fb)
+print v(out_a) v(out_b) v(xdut.xopen.xcore.xpa_fb)
 ac dec 20 1m 100k
 wrdata adaptation.txt v(out_a)
 .endc

@@ -120,6 +120,32 @@ foreach code 0 15 31
     save v(out_a) v(out_b) v(cmp_out)
     tran 10u 2.3m 0 10u
 
+    * Each output's kick at decision 1, against its value 0.1 us before the rising edge at
+    * 150 us. The peak after the rising edge is taken up to the falling edge at 200 us, the
+    * peak after the falling edge up to 1 us before the next rising edge, where the value left
+    * is read. The measures print into /dev/null, so that only the kicks are figures, and the
+    * kicks are echoed here, since linearize below leaves this plot. meas keeps seven digits,
+    * so the value left reads in steps of 0.1 uV.
+    foreach side a b
+      meas tran before_$side find v(out_$side) at=149.9u > /dev/null
+      meas tran rise_high_$side max v(out_$side) from=150u to=199.9u > /dev/null
+      meas tran rise_low_$side min v(out_$side) from=150u to=199.9u > /dev/null
+      meas tran reset_high_$side max v(out_$side) from=200u to=249u > /dev/null
+      meas tran reset_low_$side min v(out_$side) from=200u to=249u > /dev/null
+      meas tran left_$side find v(out_$side) at=249u > /dev/null
+      let up = rise_high_$side - before_$side
+      let down = before_$side - rise_low_$side
+      let peak_mv = 1000 * ((up ge down) * up - (up lt down) * down)
+      let up = reset_high_$side - before_$side
+      let down = before_$side - reset_low_$side
+      let reset_mv = 1000 * ((up ge down) * up - (up lt down) * down)
+      let left_mv = 1000 * (left_$side - before_$side)
+      echo "kick at code $code, $name, out_$side:"
+      echo "kick_peak_{$side}_mv = $&peak_mv"
+      echo "kick_reset_{$side}_mv = $&reset_mv"
+      echo "kick_left_{$side}_mv = $&left_mv"
+    end
+
     * Samples every 10 us, so that index i is at 10 i us
     linearize v(out_a) v(out_b) v(cmp_out)
     let difference = v(out_a) - v(out_b)

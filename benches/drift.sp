@@ -20,9 +20,9 @@ optran 1 1 1 0 0 0
 * Trim at 27 C
 option temp=27
 save v(out_a) v(out_b) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(vdd)
-tran 10u 10m 0 50u
+tran 10u 8m 0 50u
 .include include/trim_code.inc
-meas tran vsup find v(vdd) at=9.9m
+meas tran vsup find v(vdd) at=7.9m
 
 * Hold the code through the fuse path. Each temperature is a new analysis, which restarts
 * the logic (the Verilator build, since an Icarus design cannot restart). The co-simulation

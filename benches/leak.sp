@@ -7,9 +7,9 @@ rodeye-pair leakage on the adaptive node fb of pixel A at 0, 27 and 70 C
 
 * The drawn core is simulated as an extracted netlist, whose devices have no schematic names.
 * This bench reads device currents, so it takes both pixels' schematics with their bias cell.
-xbias vdd vss iref vbp vbd vfd vbe bias
-xpa vdd vss pd_a pd_a pix_a vbp vfd vbe photoreceptor
-xpb vdd vss pd_b pd_b pix_b vbp vfd vbe photoreceptor
+xbias vdd vss iref vbp vbd vfd_a vfd_b vbe vbf bias
+xpa vdd vss pd_a pd_a pix_a vbp vfd_a vbe vbf photoreceptor
+xpb vdd vss pd_b pd_b pix_b vbp vfd_b vbe vbf photoreceptor
 
 ipa pd_a 0 1n
 cpa pd_a 0 0.5p
@@ -47,7 +47,7 @@ foreach celsius 0 27 70
     let injector = -1e15 * @n.xpa.xmi.nsg13_lv_nmos[ige]
     let net = injector - (mfb_gate + element_gate + junction)
     let drop = 1000 * (v(pix_a) - v(xpa.fb))
-    let drain_margin = 1000 * (v(vfd) - v(xpa.fb))
+    let drain_margin = 1000 * (v(vfd_a) - v(xpa.fb))
     let injector_drive = 1000 * (v(xpa.fd) - v(xpa.fb))
     echo "leak $celsius C $light A: injector $&injector mfb_gate $&mfb_gate of it drain $&mfb_drain_gate element_is $&element_is element_gate $&element_gate junction $&junction net_in $&net out-fb $&drop vfd-fb $&drain_margin fd-fb $&injector_drive"
     if net lt $lowest_net

@@ -2,20 +2,12 @@ rodeye-pair loop stability by Tian's double injection, photoreceptor at three li
 
 .include include/supply.inc
 .include include/pins_idle.inc
-.include ../circuits/core.spice
-.include ../circuits/bias.spice
-.include ../circuits/trim_dac.spice
-.include ../circuits/comparator.spice
+.include ../circuits/rodeye_pair.spice
 .option method=gear reltol=1e-4 itl1=500
 
-* The top level, wired as in rodeye_pair with pixel A's loop and buffer A's loop opened at the probes
-xbias vdd vss iref vbp vbd vfd vbe bias
-xcore vdd vss pd_a pd_b src_a pd_b out_a out_b fbk_a out_b tapd_a tapd_b vbp vfd vbe core
-xdac_a vdd vss vbd tapd_a out_a half trim4 trim3 trim2 trim1 trim0 trim_dac
-xdac_b vdd vss vbd tapd_b out_b vss vss vdd vdd vdd vdd trim_dac
-xcmp vdd vss out_a out_b swap cmp_clk cmp_out comparator
-xwouta out_a vss cparasitic c=15f
-xwoutb out_b vss cparasitic c=15f
+* The top level with pixel A's loop and buffer A's loop opened at the probes
+xdut vdd vss iref pd_a pd_b src_a pd_b out_a out_b fbk_a out_b cmp_clk swap half trim4 trim3 trim2
++ trim1 trim0 cmp_out rodeye_pair_open
 
 * Probes, from the driving side to the driven side
 vrx src_a pd_a dc 0 ac 0

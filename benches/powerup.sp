@@ -26,17 +26,17 @@ set num_threads=1
 * No transient operating point. ngspice falls back on it silently, and a failed operating
 * point at zero supply must stop the run like any other.
 optran 1 1 1 0 0 0
-save v(out_a) v(out_b) v(xdut.xcore.xpa_fb) v(xdut.xcore.xpb_fb)
+save v(out_a) v(out_b) v(xdut.xopen.xcore.xpa_fb) v(xdut.xopen.xcore.xpb_fb)
 
 * Steps of at most 5 ms once the ramp is over, fine beside settling of tens of seconds
-tran 10u 240 0 5m
+tran 10u 600 0 5m
 let offset = v(out_a) - v(out_b)
-meas tran final_offset find offset at=240
-meas tran quarter_offset find offset at=180
-meas tran final_a find v(out_a) at=240
-meas tran final_b find v(out_b) at=240
-meas tran quarter_a find v(out_a) at=180
-meas tran quarter_b find v(out_b) at=180
+meas tran final_offset find offset at=600
+meas tran quarter_offset find offset at=450
+meas tran final_a find v(out_a) at=600
+meas tran final_b find v(out_b) at=600
+meas tran quarter_a find v(out_a) at=450
+meas tran quarter_b find v(out_b) at=450
 
 * Last time each error leaves the 0.2 mV band, zero if it never leaves it
 let error = abs(offset - final_offset)
@@ -73,6 +73,6 @@ echo "tail_drift_a_mv = $&tail_drift_a_mv"
 echo "tail_drift_b_mv = $&tail_drift_b_mv"
 set wr_vecnames
 set wr_singlescale
-wrdata powerup.txt v(out_a) v(out_b) v(xdut.xcore.xpa_fb) v(xdut.xcore.xpb_fb)
+wrdata powerup.txt v(out_a) v(out_b) v(xdut.xopen.xcore.xpa_fb) v(xdut.xopen.xcore.xpb_fb)
 .endc
 .end

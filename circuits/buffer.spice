@@ -2,11 +2,11 @@
 
 * in is the pixel output, out is both the OTA output and the mirror's output-side tap.
 * fbk is the inverting input, joined to out at the top level and broken only by the loop testbench.
-* The photoreceptor output sits between about 0.1 V (ff, 70 C) and 0.7 V (ss, 0 C), below an nMOS
+* The photoreceptor output sits between about 0.05 V (ff, 70 C) and 0.7 V (ss, 0 C), below an nMOS
 * pair's input range, so the pair is pMOS.
 .subckt buffer vdd vss in out fbk tapd vbp
 
-* Tail, two load-sized devices, nominally 40 nA and about 57 nA at tt (see the bias cell)
+* Tail, two load-sized devices of 27.5 nA from the bias cell
 xmt1 tail vbp vdd vdd sg13_lv_pmos w=1u l=4u
 xmt2 tail vbp vdd vdd sg13_lv_pmos w=1u l=4u
 

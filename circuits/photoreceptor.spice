@@ -2,27 +2,43 @@
 
 * src is Mfb's source, joined to pd at the top level. It is a port of its own so that a
 * testbench can break the loop there.
-.subckt photoreceptor vdd vss pd src out vbp vfd vbe
+.subckt photoreceptor vdd vss pd src out vbp vfd vbe vbf
 
 * Amplifier
 * Two narrow devices at the PCell's maximum length of 10 um in series, with both gates on pd. The stack
 * raises pd, and with it out, by about 60 mV at ff_hot, where the kit's lv nMOS threshold is
-* lowest and out sets Mn's headroom. 3 um2 in all for 2.3 mV sigma
-xmn1 out pd mn vss sg13_lv_nmos w=0.15u l=10u
+* lowest. 3 um2 in all for 2.3 mV sigma
+xmn1 amp pd mn vss sg13_lv_nmos w=0.15u l=10u
 xmn2 mn pd vss vss sg13_lv_nmos w=0.15u l=10u
-* 20 nA load from vbp, long for output resistance
-xml out vbp vdd vdd sg13_lv_pmos w=1u l=4u
+* 27.5 nA load from vbp, long for output resistance
+xml amp vbp vdd vdd sg13_lv_pmos w=1u l=4u
+
+* Level-shifting follower
+* Lifts Mn's drain one V_GS above out, so that the stack stays saturated at ff_hot. Two narrow
+* devices in series give the 240 mV that the stack needs at ff, 70 C, 100 pA and still leave
+* the load 100 mV at ss, 0 C, 1.14 V, 3 nA.
+xmf1 vdd amp mf vss sg13_lv_nmos w=0.2u l=10u
+xmf2 mf amp out vss sg13_lv_nmos w=0.2u l=10u
+* Sink, two long devices in series, so it still obeys vbf where the lv threshold is near zero
+xmfk1 out vbf fk vss sg13_lv_nmos w=1u l=10u
+xmfk2 fk vbf vss vss sg13_lv_nmos w=1u l=10u
+
+* Compensation
+* One MIM device holds the dominant pole on amp. A MOS gate of the same value leaks several nA
+* at the 0.7 to 1 V that amp reaches at tt and ss_cold.
+xccomp amp vss cap_cmim w=50u l=50u
 
 * Feedback source follower
-* 3 um2 for 2.3 mV sigma. At W/L 0.12 fb sits about 60 mV higher at ff_hot than with a wide device,
-* and its channel tunnels 40 to 200 fA out of fb at 10 nA, which the injector outweighs.
+* 3 um2 for 2.3 mV sigma. At W/L 0.12 fb sits about 60 mV higher at ff_hot than with a wide device.
+* At 10 nA its gate tunnels 35 to 195 fA out of fb (leak bench), about what the injector puts in.
 * The drain sits on vfd, so that Mfb's output conductance does not feed out back into pd.
 xmfb vfd fb src vss sg13_lv_nmos w=0.6u l=5u
 
 * Injector
-* A pMOS follower of out holds fd 0.1 to 0.3 V above fb (leak bench, tt), and an nMOS
-* with its gate on fb and its source and drain on fd tunnels through both overlaps into fb. It
-* makes the net leakage flow into fb at 0 and 27 C, where the element's junction is too small to.
+* A pMOS follower of out holds fd 0.05 to 0.33 V above fb (leak bench), and an nMOS with its gate
+* on fb and its source and drain on fd tunnels through both overlaps into fb. It makes the net
+* leakage flow into fb at 0 and 27 C up to 1 nA, where the element's junction is too small to.
+* At 10 nA, 0 and 27 C the net stays within 6 fA of zero at tt and ss_cold and changes sign.
 * A few nA are plenty for a follower that drives only the injector's diffusions.
 xmfs fd vbp vdd vdd sg13_lv_pmos w=0.3u l=10u
 xmff vss out fd fd sg13_lv_pmos w=2u l=2u
@@ -31,8 +47,8 @@ xmi fd fb fd vss sg13_lv_nmos w=5u l=0.13u
 
 * Adaptive element
 * Expansive for current from fb to out, which is the direction of the net leakage. The body
-* effect from the vdd well keeps its zero-bias current at 6 to 43 fA over corners and
-* temperature at 1 nA. Its fb diffusion, reverse biased to the well, passes 110 to 205 fA into
+* effect from the vdd well keeps its zero-bias current at 4 to 35 fA over corners and
+* temperature at 1 nA. Its fb diffusion, reverse biased to the well, passes 95 to 235 fA into
 * fb at 70 C (leak bench), which with the injector sets the adaptation corner.
 xme out vga fb vdd sg13_lv_pmos w=0.15u l=10u
 
@@ -46,9 +62,9 @@ xmk2 k1 vbe k2 vss sg13_lv_nmos w=0.3u l=10u
 xmk3 k2 vbe k3 vss sg13_lv_nmos w=0.3u l=10u
 xmk4 k3 vbe vss vss sg13_lv_nmos w=0.3u l=10u
 
-* Capacitive divider, C_c 30 units and C_g 240 units, A_C = 9 for step margin at ff_hot.
-* C_c is sized for the 300 to 400 fA that flow into fb at ff_hot, which set the adaptation corner
-* (at most 0.4 Hz at 1.14 and 1.32 V).
+* Capacitive divider, C_c 36 units and C_g 288 units, A_C = 9 for step margin at ff_hot.
+* C_c is sized for the 110 to 360 fA that flow into fb at ff, 70 C, which set the adaptation
+* corner (at most 0.4 Hz at 1.14 and 1.32 V once the follower raises the loop gain).
 * Separate 10 x 10 um units, with the bottom plate (MINUS) on fb. The model's 55 mOhm
 * top-plate resistor on a femtoampere node stops the operating point from converging.
 
@@ -82,6 +98,12 @@ xcc27 out fb cap_cmim w=10u l=10u
 xcc28 out fb cap_cmim w=10u l=10u
 xcc29 out fb cap_cmim w=10u l=10u
 xcc30 out fb cap_cmim w=10u l=10u
+xcc31 out fb cap_cmim w=10u l=10u
+xcc32 out fb cap_cmim w=10u l=10u
+xcc33 out fb cap_cmim w=10u l=10u
+xcc34 out fb cap_cmim w=10u l=10u
+xcc35 out fb cap_cmim w=10u l=10u
+xcc36 out fb cap_cmim w=10u l=10u
 xcg1 vss fb cap_cmim w=10u l=10u
 xcg2 vss fb cap_cmim w=10u l=10u
 xcg3 vss fb cap_cmim w=10u l=10u
@@ -322,5 +344,53 @@ xcg237 vss fb cap_cmim w=10u l=10u
 xcg238 vss fb cap_cmim w=10u l=10u
 xcg239 vss fb cap_cmim w=10u l=10u
 xcg240 vss fb cap_cmim w=10u l=10u
+xcg241 vss fb cap_cmim w=10u l=10u
+xcg242 vss fb cap_cmim w=10u l=10u
+xcg243 vss fb cap_cmim w=10u l=10u
+xcg244 vss fb cap_cmim w=10u l=10u
+xcg245 vss fb cap_cmim w=10u l=10u
+xcg246 vss fb cap_cmim w=10u l=10u
+xcg247 vss fb cap_cmim w=10u l=10u
+xcg248 vss fb cap_cmim w=10u l=10u
+xcg249 vss fb cap_cmim w=10u l=10u
+xcg250 vss fb cap_cmim w=10u l=10u
+xcg251 vss fb cap_cmim w=10u l=10u
+xcg252 vss fb cap_cmim w=10u l=10u
+xcg253 vss fb cap_cmim w=10u l=10u
+xcg254 vss fb cap_cmim w=10u l=10u
+xcg255 vss fb cap_cmim w=10u l=10u
+xcg256 vss fb cap_cmim w=10u l=10u
+xcg257 vss fb cap_cmim w=10u l=10u
+xcg258 vss fb cap_cmim w=10u l=10u
+xcg259 vss fb cap_cmim w=10u l=10u
+xcg260 vss fb cap_cmim w=10u l=10u
+xcg261 vss fb cap_cmim w=10u l=10u
+xcg262 vss fb cap_cmim w=10u l=10u
+xcg263 vss fb cap_cmim w=10u l=10u
+xcg264 vss fb cap_cmim w=10u l=10u
+xcg265 vss fb cap_cmim w=10u l=10u
+xcg266 vss fb cap_cmim w=10u l=10u
+xcg267 vss fb cap_cmim w=10u l=10u
+xcg268 vss fb cap_cmim w=10u l=10u
+xcg269 vss fb cap_cmim w=10u l=10u
+xcg270 vss fb cap_cmim w=10u l=10u
+xcg271 vss fb cap_cmim w=10u l=10u
+xcg272 vss fb cap_cmim w=10u l=10u
+xcg273 vss fb cap_cmim w=10u l=10u
+xcg274 vss fb cap_cmim w=10u l=10u
+xcg275 vss fb cap_cmim w=10u l=10u
+xcg276 vss fb cap_cmim w=10u l=10u
+xcg277 vss fb cap_cmim w=10u l=10u
+xcg278 vss fb cap_cmim w=10u l=10u
+xcg279 vss fb cap_cmim w=10u l=10u
+xcg280 vss fb cap_cmim w=10u l=10u
+xcg281 vss fb cap_cmim w=10u l=10u
+xcg282 vss fb cap_cmim w=10u l=10u
+xcg283 vss fb cap_cmim w=10u l=10u
+xcg284 vss fb cap_cmim w=10u l=10u
+xcg285 vss fb cap_cmim w=10u l=10u
+xcg286 vss fb cap_cmim w=10u l=10u
+xcg287 vss fb cap_cmim w=10u l=10u
+xcg288 vss fb cap_cmim w=10u l=10u
 
 .ends photoreceptor

@@ -4,9 +4,11 @@ Design review findings
 The plan was reviewed before design work, and a second review of the plan added four cases.
 After the first cut the plan's adaptive node was revised and reviewed again (findings 11 to
 13), and our own second-cut node was given to a fresh reviewer with only the specification
-and its description (cases A to E). Each table gives the failing case, its severity, what we
-did about it and the test or run that covers it. Figures are from the schematic and name the
-run that made them.
+and its description (cases A to E). When the receptor loop was still open at ff_hot, the plan
+gained a level-shifting follower (findings 14 to 16), and a fresh reviewer read that revision
+with only the specification (cases F and G). Each table gives the failing case, its severity,
+what we did about it and the test or run that covers it. Figures name the run that made them
+and say whether it simulated the schematic or the extracted core.
 
 Findings of the first review
 ----------------------------
@@ -214,3 +216,78 @@ runs.
      - low
      - The levels bench runs at both supplies in the crossed-corner runs.
      - make crossed
+
+Findings on the amplifier's headroom revision
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run
+   * - 14
+     - A 0.3 x 4 um follower sized for 20 nA gives a loop gain of only 1.55 at ff, 70 C,
+       1.32 V and 100 pA, because the bias mirror runs high and the load carries 40 nA.
+     - high
+     - We repaired the bias first (case G), so every load carries 27.5 nA within 5%. With
+       that load a single 0.15 x 10 um follower left the Mn stack only 215 mV at ff, 70 C,
+       1.32 V and 100 pA (schematic, scratch levels run), so the follower is two 0.2 x 10 um
+       devices in series on a 14 nA sink. RESULT_14
+     - receptor_margin, receptor_margin_low_supply and receptor_gain rows; amp_headroom and
+       load_headroom rows from the levels bench
+   * - 15
+     - Once the loop closes at ff, 70 C, the adaptation corner rises to about 0.42 Hz at
+       1.14 V, over the 0.4 Hz target.
+     - medium
+     - C_c grew to 36 units and C_g to 288 (A_C 9), which fills 24 columns of the drawn array
+       in the same A B B A order. RESULT_15
+     - adaptation, adaptation_low_supply and adaptation_dim rows
+   * - 16
+     - The follower, its sink and bias branch and a MIM C_comp of 54 units would slow a trim
+       by about 8%.
+     - low
+     - C_comp is one MIM device a pixel (case F). The noise bench on the extracted core needs
+       3.96 votes at tt, 3.69 at ss_cold and 2.50 at ff_hot, so VOTES fell from 7 to 5 and
+       the trim benches end at 8 ms instead of 10 ms. RESULT_16
+     - CPU time of one trim at tt and of the whole CI, in the README
+
+Review of the follower revision
+-------------------------------
+
+A fresh reviewer, given only the specification and the plan's changed sections, worked the
+revision with single-device runs on the kit. Its figures are its own, and ours name our runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run
+   * - F
+     - The plan's nMOS gate capacitor for C_comp (320 um2 for 4 pF) tunnels 6.9 nA at
+       ss, 0 C and 0.95 V on amp, against a 20 nA load. Its conductance of 41 nS swamps the
+       stack's 0.88 nS, and the in-band loop gain falls to about 1.2.
+     - high
+     - C_comp is one cap_cmim of 50 x 50 um (3.75 pF) a pixel, which has no gate current.
+       Our own runs of a 10 x 10 um lv nMOS gate agree (1.6 nA at 0.9 V at ss, 0 C and
+       7.8 nA at tt, single-device deck). It is still one device, and it sits beside the
+       amplifiers in the drawn core.
+     - receptor_gain row at every corner; loop bench
+   * - G
+     - The plan's cause of the high bias currents, a 0.7 V drain offset on a copy with an
+       Early voltage near 2 V, may be wrong, since a two-device 0.15 x 10 um stack shows
+       about 17 V.
+     - low
+     - Both effects were there. A copy of a 1 x 10 um diode moved its current by 35% as its
+       drain went from 0.1 to 1.3 V at tt (single-device deck), and with a cascode on those
+       units the reference diode sat at 43 mV at ff, 70 C, in triode, and the copies still
+       ran 16% high (scratch levels run). The reference and the load copy are now units of
+       two 0.15 x 10 um devices in series, under a cascode of the same units. RESULT_G
+     - bias_accuracy row (bias bench at 1.14 and 1.32 V at every corner); quiescent row

@@ -5,6 +5,7 @@ import sys
 import amplifiers
 import buffer
 import capacitors
+import compensation
 import kit as kit_module
 
 TRACK_WIDTH = 0.6
@@ -14,17 +15,20 @@ CELL_GAP = 6.0
 JOG_WIDTH = 0.5
 
 # Channel tracks from the top down, each a pixel A net and its pixel B twin on one line.
-# The photodiode nets run below the supplies, away from the outputs. Next to a pixel output
-# the amplifier's gain multiplies their coupling, which cut the bandwidth by a fifth when
-# they were neighbours.
+# The photodiode nets run below the supplies, away from the outputs and amp. Next to a pixel
+# output the amplifier's gain multiplies their coupling, which cut the bandwidth by a fifth when
+# they were neighbours, and amp carries the same gain.
 TRACKS = [
     ("pix_a", "pix_b"),
+    ("amp_a", "amp_b"),
     ("out_a", "out_b"),
     ("fbk_a", "fbk_b"),
     ("tapd_a", "tapd_b"),
     ("vbp",),
-    ("vfd",),
+    ("vfd_a",),
+    ("vfd_b",),
     ("vbe",),
+    ("vbf",),
     ("vdd",),
     ("vss",),
     ("src_a", "src_b"),
@@ -32,7 +36,7 @@ TRACKS = [
 ]
 
 CORE_PORTS = ["vdd", "vss", "pd_a", "pd_b", "src_a", "src_b", "out_a", "out_b", "fbk_a", "fbk_b",
-              "tapd_a", "tapd_b", "vbp", "vfd", "vbe"]
+              "tapd_a", "tapd_b", "vbp", "vfd_a", "vfd_b", "vbe", "vbf"]
 
 
 def pins(kit, cell):
@@ -72,17 +76,23 @@ def draw(kit):
     core = kit.cell("core")
     amplifier_cell = amplifiers.draw(kit)
     buffer_cell = buffer.draw(kit)
+    compensation_cell = compensation.draw(kit)
     capacitor_cell = capacitors.draw(kit)
 
-    # Row of transistor cells
+    # Row of cells: the amplifiers under the centre of the array, the compensation capacitors
+    # beside them and the buffers outside those, pixel B's cells mirrored
     amp_box = amplifier_cell.bbox()
     buf_box = buffer_cell.bbox()
+    comp_box = compensation_cell.bbox()
     amp_width = amp_box.width() * kit_module.DBU
     buf_width = buf_box.width() * kit_module.DBU
+    comp_width = comp_box.width() * kit_module.DBU
     array_centre = capacitors._x(capacitors.COLUMNS) / 2 - (capacitors.PITCH - capacitors.UNIT) / 2
     amp_x = array_centre - amp_width / 2
-    buffer_a_x = amp_x - CELL_GAP - buf_width
-    buffer_b_x = amp_x + amp_width + CELL_GAP
+    comp_a_x = amp_x - CELL_GAP - comp_width
+    comp_b_x = amp_x + amp_width + CELL_GAP
+    buffer_a_x = comp_a_x - CELL_GAP - buf_width
+    buffer_b_x = comp_b_x + comp_width + CELL_GAP
 
     # Channel between the row and the array
     supplies = {"vdd", "vss"}
@@ -104,6 +114,10 @@ def draw(kit):
         rename = {"in": f"pix_{pixel}", "out": f"out_{pixel}", "fbk": f"fbk_{pixel}", "tapd": f"tapd_{pixel}"}
         for name, points in placed_pins(kit, buffer_cell, ox, oy, mirror, rename).items():
             at.setdefault(name, []).extend(points)
+    for pixel, x, mirror in (("a", comp_a_x, False), ("b", comp_b_x, True)):
+        ox, oy = place_cell(kit, core, compensation_cell, x, row_top - comp_box.height() * kit_module.DBU, mirror)
+        for name, points in placed_pins(kit, compensation_cell, ox, oy, mirror, {"amp": f"amp_{pixel}"}).items():
+            at.setdefault(name, []).extend(points)
     kit.place(core, capacitor_cell, 0, 0)
 
     left_edge = min(buffer_a_x, -30.0) - 4.0
@@ -114,7 +128,10 @@ def draw(kit):
     for nets, centre, width in track_y:
         for net in nets:
             xs = [p[0] for p in at.get(net, [])]
-            if len(nets) == 2 and net.endswith("_a"):
+            if net.startswith("amp"):
+                # amp only joins the amplifiers to the capacitor beside them
+                x1, x2 = min(xs) - 1.0, max(xs) + 1.0
+            elif len(nets) == 2 and net.endswith("_a"):
                 x1, x2 = left_edge, max(xs) + 1.0
             elif len(nets) == 2:
                 x1, x2 = min(xs) - 1.0, right_edge

@@ -10,7 +10,7 @@ SWEEP_BUILD := build/sweeps
 
 # Phase between the pixels on a grating against its frequency, at three lights and with
 # pixel B 20% brighter
-sweep-phase: layout
+sweep-phase: layout $(VENV)/plotting
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0 \
 	    --out $(SWEEP_BUILD)/phase_$(CORNER)/model
 	rm -rf $(SWEEP_BUILD)/phase_$(CORNER)/runs

@@ -2,9 +2,10 @@
 
 // Behavioural model of the pixel pair and its trim path. Each pixel is a logarithmic
 // stage whose gain falls from gain_transient_v to gain_dc_v through the adaptation's pole
-// and zero, followed by a second-order low-pass whose natural frequency follows the
-// photocurrent. The buffers add their offsets, DAC A shifts out_a by the trim code, and the
-// comparator decides on each rising edge of cmp_clk and holds its decision.
+// and zero, followed by a second-order low-pass whose natural frequency and quality factor
+// each follow a power of the photocurrent. The buffers add their offsets, DAC A shifts out_a
+// by the trim code, and the comparator decides on each rising edge of cmp_clk and holds its
+// decision.
 module rodeye_pair_model (
   // Photocurrents in A, driven by the bench. The pair starts settled at the first positive
   // values and follows later changes through its filters.
@@ -21,13 +22,13 @@ module rodeye_pair_model (
 
   // Parameters, all from the file
   real gain_transient_v;
-  real gain_expansion_per_v;
   real gain_dc_v;
   real level_v;
   real f_hp_hz;
   real f0_hz;
   real f0_exponent;
   real q;
+  real q_exponent;
   real offset_a_v;
   real offset_b_v;
   real dac_low_v;
@@ -70,32 +71,32 @@ module rodeye_pair_model (
         $fatal(1, "rodeye_pair_model: %s line %0d cannot be read", path, line_number);
 
       // Icarus miscompiles a case statement on strings, so the names go through if and else.
-      if      (name == "gain_transient_v")     begin gain_transient_v     = value; mark(seen, 0,  name, path); end
-      else if (name == "gain_expansion_per_v") begin gain_expansion_per_v = value; mark(seen, 1,  name, path); end
-      else if (name == "gain_dc_v")            begin gain_dc_v            = value; mark(seen, 2,  name, path); end
-      else if (name == "level_v")              begin level_v              = value; mark(seen, 3,  name, path); end
-      else if (name == "f_hp_hz")              begin f_hp_hz              = value; mark(seen, 4,  name, path); end
-      else if (name == "f0_hz")                begin f0_hz                = value; mark(seen, 5,  name, path); end
-      else if (name == "f0_exponent")          begin f0_exponent          = value; mark(seen, 6,  name, path); end
-      else if (name == "q")                    begin q                    = value; mark(seen, 7,  name, path); end
-      else if (name == "offset_a_v")           begin offset_a_v           = value; mark(seen, 8,  name, path); end
-      else if (name == "offset_b_v")           begin offset_b_v           = value; mark(seen, 9,  name, path); end
-      else if (name == "dac_low_v")            begin dac_low_v            = value; mark(seen, 10, name, path); end
-      else if (name == "dac_high_v")           begin dac_high_v           = value; mark(seen, 11, name, path); end
-      else if (name == "comparator_offset_v")  begin comparator_offset_v  = value; mark(seen, 12, name, path); end
+      if      (name == "gain_transient_v")    begin gain_transient_v    = value; mark(seen, 0,  name, path); end
+      else if (name == "gain_dc_v")           begin gain_dc_v           = value; mark(seen, 1,  name, path); end
+      else if (name == "level_v")             begin level_v             = value; mark(seen, 2,  name, path); end
+      else if (name == "f_hp_hz")             begin f_hp_hz             = value; mark(seen, 3,  name, path); end
+      else if (name == "f0_hz")               begin f0_hz               = value; mark(seen, 4,  name, path); end
+      else if (name == "f0_exponent")         begin f0_exponent         = value; mark(seen, 5,  name, path); end
+      else if (name == "q")                   begin q                   = value; mark(seen, 6,  name, path); end
+      else if (name == "q_exponent")          begin q_exponent          = value; mark(seen, 7,  name, path); end
+      else if (name == "offset_a_v")          begin offset_a_v          = value; mark(seen, 8,  name, path); end
+      else if (name == "offset_b_v")          begin offset_b_v          = value; mark(seen, 9,  name, path); end
+      else if (name == "dac_low_v")           begin dac_low_v           = value; mark(seen, 10, name, path); end
+      else if (name == "dac_high_v")          begin dac_high_v          = value; mark(seen, 11, name, path); end
+      else if (name == "comparator_offset_v") begin comparator_offset_v = value; mark(seen, 12, name, path); end
       else
         $fatal(1, "rodeye_pair_model: %s line %0d has an unknown name %s", path, line_number, name);
     end
     $fclose(file);
 
     if (!seen[0])  $fatal(1, "rodeye_pair_model: %s lacks gain_transient_v", path);
-    if (!seen[1])  $fatal(1, "rodeye_pair_model: %s lacks gain_expansion_per_v", path);
-    if (!seen[2])  $fatal(1, "rodeye_pair_model: %s lacks gain_dc_v", path);
-    if (!seen[3])  $fatal(1, "rodeye_pair_model: %s lacks level_v", path);
-    if (!seen[4])  $fatal(1, "rodeye_pair_model: %s lacks f_hp_hz", path);
-    if (!seen[5])  $fatal(1, "rodeye_pair_model: %s lacks f0_hz", path);
-    if (!seen[6])  $fatal(1, "rodeye_pair_model: %s lacks f0_exponent", path);
-    if (!seen[7])  $fatal(1, "rodeye_pair_model: %s lacks q", path);
+    if (!seen[1])  $fatal(1, "rodeye_pair_model: %s lacks gain_dc_v", path);
+    if (!seen[2])  $fatal(1, "rodeye_pair_model: %s lacks level_v", path);
+    if (!seen[3])  $fatal(1, "rodeye_pair_model: %s lacks f_hp_hz", path);
+    if (!seen[4])  $fatal(1, "rodeye_pair_model: %s lacks f0_hz", path);
+    if (!seen[5])  $fatal(1, "rodeye_pair_model: %s lacks f0_exponent", path);
+    if (!seen[6])  $fatal(1, "rodeye_pair_model: %s lacks q", path);
+    if (!seen[7])  $fatal(1, "rodeye_pair_model: %s lacks q_exponent", path);
     if (!seen[8])  $fatal(1, "rodeye_pair_model: %s lacks offset_a_v", path);
     if (!seen[9])  $fatal(1, "rodeye_pair_model: %s lacks offset_b_v", path);
     if (!seen[10]) $fatal(1, "rodeye_pair_model: %s lacks dac_low_v", path);
@@ -104,8 +105,6 @@ module rodeye_pair_model (
 
     if (f_hp_hz <= 0.0 || f0_hz <= 0.0 || q <= 0.0 || gain_transient_v <= 0.0)
       $fatal(1, "rodeye_pair_model: %s needs positive gain_transient_v, f_hp_hz, f0_hz and q", path);
-    if (gain_expansion_per_v < 0.0)
-      $fatal(1, "rodeye_pair_model: %s needs a gain_expansion_per_v of zero or more", path);
     // The controller clears a bit when out_a is too high, so the law must rise with the code.
     if (dac_high_v <= dac_low_v)
       $fatal(1, "rodeye_pair_model: %s needs dac_high_v above dac_low_v", path);
@@ -130,31 +129,31 @@ module rodeye_pair_model (
 
   // Pixels
   rodeye_pixel pixel_a (
-    .photocurrent        (photocurrent_a),
-    .gain_transient_v    (gain_transient_v),
-    .gain_expansion_per_v(gain_expansion_per_v),
-    .gain_dc_v           (gain_dc_v),
-    .level_v             (level_v),
-    .f_hp_hz             (f_hp_hz),
-    .f0_hz               (f0_hz),
-    .f0_exponent         (f0_exponent),
-    .q                   (q),
-    .loads               (loads),
-    .out                 (pixel_out_a)
+    .photocurrent    (photocurrent_a),
+    .gain_transient_v(gain_transient_v),
+    .gain_dc_v       (gain_dc_v),
+    .level_v         (level_v),
+    .f_hp_hz         (f_hp_hz),
+    .f0_hz           (f0_hz),
+    .f0_exponent     (f0_exponent),
+    .q               (q),
+    .q_exponent      (q_exponent),
+    .loads           (loads),
+    .out             (pixel_out_a)
   );
 
   rodeye_pixel pixel_b (
-    .photocurrent        (photocurrent_b),
-    .gain_transient_v    (gain_transient_v),
-    .gain_expansion_per_v(gain_expansion_per_v),
-    .gain_dc_v           (gain_dc_v),
-    .level_v             (level_v),
-    .f_hp_hz             (f_hp_hz),
-    .f0_hz               (f0_hz),
-    .f0_exponent         (f0_exponent),
-    .q                   (q),
-    .loads               (loads),
-    .out                 (pixel_out_b)
+    .photocurrent    (photocurrent_b),
+    .gain_transient_v(gain_transient_v),
+    .gain_dc_v       (gain_dc_v),
+    .level_v         (level_v),
+    .f_hp_hz         (f_hp_hz),
+    .f0_hz           (f0_hz),
+    .f0_exponent     (f0_exponent),
+    .q               (q),
+    .q_exponent      (q_exponent),
+    .loads           (loads),
+    .out             (pixel_out_b)
   );
 
   // DAC A
@@ -192,13 +191,13 @@ endmodule
 module rodeye_pixel (
   input  real photocurrent,
   input  real gain_transient_v,
-  input  real gain_expansion_per_v,
   input  real gain_dc_v,
   input  real level_v,
   input  real f_hp_hz,
   input  real f0_hz,
   input  real f0_exponent,
   input  real q,
+  input  real q_exponent,
   input  int  loads,
   output real out
 );
@@ -207,17 +206,18 @@ module rodeye_pixel (
   localparam real REFERENCE_CURRENT = 1e-9;
 
   // Integration step
-  // The filters advance in fixed steps of 100 ns, which puts w0 times the step near 0.002 at
-  // 1 nA and 0.005 at 10 nA with the fitted f0, where the explicit update is still close to the
-  // exact response. Above 0.1 the model stops rather than drift.
-  localparam real STEP_NS      = 100.0;
-  localparam real STEP_S       = STEP_NS * 1e-9;
-  localparam real MOST_W0_STEP = 0.1;
+  // The filters advance in fixed steps of 100 ns. The faster rate of the low-pass, w0 or
+  // w0 / q, times the step is near 0.003 at 1 nA and 0.013 at 10 nA with the fitted f0 and q,
+  // where the explicit update is still close to the exact response. Above 0.1 the model stops
+  // rather than drift.
+  localparam real STEP_NS        = 100.0;
+  localparam real STEP_S         = STEP_NS * 1e-9;
+  localparam real MOST_RATE_STEP = 0.1;
 
   real light;
   real w0;
+  real damping;
   real adapted;
-  real expansion;
   real receptor;
   real slope;
   real lowpass;
@@ -234,48 +234,22 @@ module rodeye_pixel (
     light_changes++;
 
   // Light in e-folds from 1 nA
+  // w0 and damping = w0 / q follow the light through their own powers.
   task read_light;
     if (!(photocurrent > 0.0))
       $fatal(1, "rodeye_pixel %m: photocurrent %g A is not positive", photocurrent);
-    light = $ln(photocurrent / REFERENCE_CURRENT);
-    w0    = TWO_PI * f0_hz * $exp(f0_exponent * light);
-    if (w0 * STEP_S > MOST_W0_STEP)
-      $fatal(1, "rodeye_pixel %m: %g A puts w0 times the step at %g, above %g",
-             photocurrent, w0 * STEP_S, MOST_W0_STEP);
+    light   = $ln(photocurrent / REFERENCE_CURRENT);
+    w0      = TWO_PI * f0_hz * $exp(f0_exponent * light);
+    damping = w0 / (q * $exp(q_exponent * light));
+    if (w0 * STEP_S > MOST_RATE_STEP || damping * STEP_S > MOST_RATE_STEP)
+      $fatal(1, "rodeye_pixel %m: %g A puts w0 and w0 / q times the step at %g and %g, above %g",
+             photocurrent, w0 * STEP_S, damping * STEP_S, MOST_RATE_STEP);
   endtask
-
-  // Receptor level
-  // The transient gain follows the receptor's level d above level_v, rising as
-  // gain_transient_v (1 + k d) above it and falling as gain_transient_v exp(k d) below it, so
-  // it stays positive. F(d) is the light in e-folds that takes the receptor from level_v to
-  // d, and the receptor stands where F has moved by the unadapted light from its DC level.
-  function automatic real level_light(input real d);
-    real k;
-
-    k = gain_expansion_per_v;
-    if (d >= 0.0)
-      return $ln(1.0 + k * d) / (k * gain_transient_v);
-    return (1.0 - $exp(-k * d)) / (k * gain_transient_v);
-  endfunction
-
-  function automatic real receptor_level(input real unadapted, input real adapted_light);
-    real k;
-    real light_from_level;
-
-    k = gain_expansion_per_v;
-    if (k == 0.0)
-      return level_v + gain_dc_v * adapted_light + gain_transient_v * unadapted;
-    light_from_level = level_light(gain_dc_v * adapted_light) + unadapted;
-    if (light_from_level >= 0.0)
-      return level_v + ($exp(k * gain_transient_v * light_from_level) - 1.0) / k;
-    return level_v - $ln(1.0 - k * gain_transient_v * light_from_level) / k;
-  endfunction
 
   // Integration loop
   // adapted follows the light through a pole at f_hp, so the receptor's gain falls from
-  // gain_transient_v to gain_dc_v below f_hp. Above f_hp the gain follows the receptor's
-  // level as receptor_level describes. The low-pass is
-  // y'' = w0^2 (receptor - y) - (w0 / q) y', with y in lowpass and y' in slope.
+  // gain_transient_v to gain_dc_v below f_hp. The low-pass is
+  // y'' = w0^2 (receptor - y) - damping y', with y in lowpass and y' in slope.
   // A step that leaves every state unchanged means that the pixel has settled, and the loop
   // then sleeps until the photocurrent changes. A still pixel therefore costs no steps, which
   // keeps the long production wait of the trim cheap.
@@ -299,10 +273,10 @@ module rodeye_pixel (
 
         // Adaptation
         adapted  = adapted + STEP_S * TWO_PI * f_hp_hz * (light - adapted);
-        receptor = receptor_level(light - adapted, adapted);
+        receptor = level_v + gain_dc_v * adapted + gain_transient_v * (light - adapted);
 
         // Low-pass, slope first
-        slope   = slope + STEP_S * w0 * (w0 * (receptor - lowpass) - slope / q);
+        slope   = slope + STEP_S * (w0 * w0 * (receptor - lowpass) - damping * slope);
         lowpass = lowpass + STEP_S * slope;
 
         if (adapted != previous_adapted || slope != previous_slope || lowpass != previous_lowpass)

@@ -4,6 +4,12 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from rodeye import response
+
+
+class NoCrossover(ValueError):
+    """The loop gain does not fall through 1 where the margin is sought."""
+
 
 @dataclass
 class Margin:
@@ -11,7 +17,7 @@ class Margin:
     crossover_hz: float
 
 
-def phase_margin(frequency, loop_gain):
+def phase_margin(frequency, loop_gain, above_hz=None):
     """Phase margin at the first fall of |T| through 1.
 
     T is the return ratio: break the loop, inject a signal, and T is minus
@@ -20,6 +26,12 @@ def phase_margin(frequency, loop_gain):
     frequency and the closed loop has 1 + T in its denominator. We unwrap the
     phase of T from the lowest frequency, where it is taken in (-180, 180],
     and the margin is 180 + angle(T) in degrees at the crossover.
+
+    With above_hz, the crossover is sought above that frequency only, and
+    |T| there must exceed 1. A loop whose gain falls through 1 below its flat
+    band, as the photoreceptor's does at low light through its adaptation
+    pole, then has no crossover rather than a margin far below its band.
+    NoCrossover says why there is none.
     """
     frequency = np.asarray(frequency, dtype=float)
     loop_gain = np.asarray(loop_gain, dtype=complex)
@@ -34,13 +46,24 @@ def phase_margin(frequency, loop_gain):
     magnitude = np.abs(loop_gain)
     if np.any(magnitude == 0):
         raise ValueError("loop gain holds a zero")
-    if magnitude[0] <= 1:
-        raise ValueError(f"|T| starts at {magnitude[0]:.3g}, not above 1, "
-                         f"at {frequency[0]:g} Hz")
 
-    below = np.nonzero(magnitude < 1)[0]
+    # first point of the search
+    if above_hz is None:
+        start = 0
+        if magnitude[0] <= 1:
+            raise NoCrossover(f"|T| is {magnitude[0]:.3g} at "
+                              f"{frequency[0]:g} Hz, not above 1")
+    else:
+        band_gain = gain_at(frequency, loop_gain, above_hz)
+        if band_gain <= 1:
+            raise NoCrossover(f"|T| is {band_gain:.3g} at {above_hz:g} Hz, "
+                              "not above 1")
+        start = int(np.searchsorted(frequency, above_hz))
+
+    below = start + np.nonzero(magnitude[start:] < 1)[0]
     if len(below) == 0:
-        raise ValueError(f"|T| never falls below 1 up to {frequency[-1]:g} Hz")
+        raise NoCrossover(f"|T| never falls below 1 up to "
+                          f"{frequency[-1]:g} Hz")
     index = below[0]
 
     # interpolate log|T| and the phase in log frequency
@@ -52,6 +75,12 @@ def phase_margin(frequency, loop_gain):
     crossover = 10 ** (log_f[0] + fraction * (log_f[1] - log_f[0]))
     angle = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
     return Margin(float(180 + angle), float(crossover))
+
+
+def gain_at(frequency, loop_gain, hz):
+    """|T| at hz, interpolated in log frequency and log magnitude."""
+    return float(10 ** (response.reference_gain_db(frequency, loop_gain, hz)
+                        / 20))
 
 
 def tian_loop_gain(x_voltage_run, probe_current_run):

@@ -14,8 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from rodeye import waves
-from rodeye.model_fit import (fit_pixel, gain_expansion, power_exponent, slope_per_efold,
-                              step_error_pct)
+from rodeye.model_fit import fit_pixel, power_exponent, slope_per_efold, step_error_pct
 from rodeye.model_params import NAMES, write_parameters
 
 ROOT = Path.cwd()
@@ -25,6 +24,11 @@ STEP_END = 60e-3
 LIGHT = 1e-9
 AC_SIGNAL = 1e-12
 LOW_LIGHT = 100e-12
+
+# The low-pass is fitted on pixel A's own output rather than on out_a. The model's buffers add
+# only offsets, so a buffer that does more must show in the step at out_a, not vanish into
+# the fit.
+PIXEL_A = "v(xdut.xopen.xcore.pix_a)"
 
 _ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                     r"interrupted due to error|no such command|unable to open|"
@@ -84,25 +88,24 @@ def _printed(text, name):
 
 
 def _points(text):
-    """Light, pixel level and mid-band gain in volts per e-fold, at 0.5, 1 and 2 nA."""
-    found = re.findall(r"^fit_point\s*=\s*(\S+)\s+(\S+)\s+(\S+)\s*$", text, re.M)
+    """Light and pixel level at 0.5, 1 and 2 nA."""
+    found = re.findall(r"^fit_point\s*=\s*(\S+)\s+(\S+)\s*$", text, re.M)
     if len(found) != 3:
         raise BenchError(f"expected three fit_point lines, found {len(found)}")
     scale = {"n": 1e-9, "p": 1e-12}
     try:
-        lights = np.array([float(light[:-1]) * scale[light[-1]] for light, _, _ in found])
-        levels = np.array([float(level) for _, level, _ in found])
-        gains = np.array([float(gain) for _, _, gain in found]) * lights
+        lights = np.array([float(light[:-1]) * scale[light[-1]] for light, _ in found])
+        levels = np.array([float(level) for _, level in found])
     except (KeyError, ValueError):
         raise BenchError(f"a fit_point line cannot be read: {found}") from None
     if not np.allclose(lights, [0.5e-9, LIGHT, 2e-9]):
         raise BenchError(f"fit_point lights are {lights}, expected 0.5, 1 and 2 nA")
-    return lights, levels, gains
+    return lights, levels
 
 
 def _response(path, light):
-    data = waves.read_wrdata(path, names=("v(out_a)",), complex_names=("v(out_a)",))
-    return waves.scale(data), data["v(out_a)"] * light / AC_SIGNAL
+    data = waves.read_wrdata(path, names=(PIXEL_A,), complex_names=(PIXEL_A,))
+    return waves.scale(data), data[PIXEL_A] * light / AC_SIGNAL
 
 
 def _trip(path):
@@ -140,16 +143,15 @@ def fit(folder, header, netlist):
     pixel = fit_pixel(frequency, response)
     frequency, response = _response(folder / "ac_100p.txt", LOW_LIGHT)
     low_light = fit_pixel(frequency, response)
-    lights, levels, gains = _points(text)
     parameters.update(
         gain_transient_v=pixel["gain_transient_v"],
-        gain_expansion_per_v=gain_expansion(levels[[0, 2]], gains[[0, 2]], levels[1], gains[1]),
         gain_dc_v=pixel["gain_dc_v"],
         f_hp_hz=pixel["f_hp_hz"],
         f0_hz=pixel["f0_hz"],
         f0_exponent=power_exponent(LOW_LIGHT, low_light["f0_hz"], LIGHT, pixel["f0_hz"]),
-        q=pixel["q"])
-    dc_slope = slope_per_efold(lights, levels)
+        q=pixel["q"],
+        q_exponent=power_exponent(LOW_LIGHT, low_light["q"], LIGHT, pixel["q"]))
+    dc_slope = slope_per_efold(*_points(text))
 
     front = [f".include {header}", f".include {netlist}",
              f".include {ROOT / 'benches/include/supply.inc'}"]

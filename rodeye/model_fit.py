@@ -3,6 +3,11 @@
 import numpy as np
 from scipy.optimize import least_squares
 
+# The fit stops where the pixel's phase first falls below -135 degrees. Beyond it the
+# receptor's third pole and the buffer take the phase past -180 degrees, which a second-order
+# section cannot follow, and over the whole band they pulled the fitted gain 9 to 12% low.
+BAND_PHASE_DEG = -135.0
+
 
 def pixel_response(frequency, gain_transient, gain_dc, f_hp, f0, q):
     """Output volts per e-fold of photocurrent, as the model's equations give it.
@@ -38,14 +43,31 @@ def _check_response(frequency, response):
     return frequency, response
 
 
+def fit_band(frequency, response):
+    """Points up to where the phase first falls below BAND_PHASE_DEG above the gain's peak."""
+    frequency, response = _check_response(frequency, response)
+    peak = int(np.argmax(np.abs(response)))
+    phase = np.degrees(np.unwrap(np.angle(response)))
+    beyond = np.nonzero(phase[peak:] < BAND_PHASE_DEG)[0]
+    if len(beyond) == 0:
+        raise ValueError(f"the phase does not fall below {BAND_PHASE_DEG} degrees")
+    band = frequency <= frequency[peak + beyond[0]]
+    if np.count_nonzero(band) < 10:
+        raise ValueError("fewer than ten points lie in the band")
+    return band
+
+
 def fit_pixel(frequency, response):
     """Fit gain_transient, gain_dc (V per e-fold), f_hp, f0 (Hz) and q to a complex response.
 
     The response is in volts per e-fold of photocurrent, that is the AC output for a small
     photocurrent signal times the DC photocurrent divided by the signal. The fit works on the
-    complex logarithm, so gain and phase weigh alike at every frequency.
+    complex logarithm, so gain and phase weigh alike at every frequency, and takes the points
+    that fit_band keeps.
     """
     frequency, response = _check_response(frequency, response)
+    band = fit_band(frequency, response)
+    frequency, response = frequency[band], response[band]
     magnitude = np.abs(response)
 
     # Starting point from the curve itself
@@ -88,27 +110,6 @@ def slope_per_efold(currents, voltages):
         raise ValueError("need at least two different currents")
     slope, _ = np.polyfit(np.log(currents), voltages, 1)
     return float(slope)
-
-
-def gain_expansion(levels, gains, reference_level, reference_gain):
-    """Growth of the transient gain with the output level, per volt, through the reference point.
-
-    Fits gains / reference_gain - 1 = k (levels - reference_level) by least squares, as the
-    model's gain law dr/du = gain_transient (1 + k (r - level)) has it.
-    """
-    levels = np.asarray(levels, dtype=float)
-    gains = np.asarray(gains, dtype=float)
-    if levels.shape != gains.shape or levels.ndim != 1 or len(levels) < 1:
-        raise ValueError("need one gain for each level")
-    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(gains))
-            and np.isfinite(reference_level) and np.isfinite(reference_gain)):
-        raise ValueError("levels and gains must be finite")
-    if reference_gain <= 0 or np.any(gains <= 0):
-        raise ValueError("gains must be positive")
-    offsets = levels - reference_level
-    if not np.any(offsets != 0):
-        raise ValueError("need a level away from the reference")
-    return float(np.sum(offsets * (gains / reference_gain - 1)) / np.sum(offsets ** 2))
 
 
 def power_exponent(x_low, y_low, x_high, y_high):

@@ -3,8 +3,8 @@
 import math
 from pathlib import Path
 
-NAMES = ("gain_transient_v", "gain_expansion_per_v", "gain_dc_v", "level_v", "f_hp_hz", "f0_hz",
-         "f0_exponent", "q", "offset_a_v", "offset_b_v", "dac_low_v", "dac_high_v",
+NAMES = ("gain_transient_v", "gain_dc_v", "level_v", "f_hp_hz", "f0_hz", "f0_exponent", "q",
+         "q_exponent", "offset_a_v", "offset_b_v", "dac_low_v", "dac_high_v",
          "comparator_offset_v")
 
 

@@ -6,7 +6,7 @@ import pytest
 from scipy.optimize import brentq
 
 from rodeye.__main__ import main
-from rodeye.loop import phase_margin, tian_loop_gain
+from rodeye.loop import NoCrossover, gain_at, phase_margin, tian_loop_gain
 from rodeye.waves import read_wrdata
 from test_waves import CASES, load_make_cases
 
@@ -57,14 +57,58 @@ def test_first_crossing_is_taken(phases, expected):
 
 def test_refuses_loops_without_crossing():
     frequency = np.logspace(0, 6, 61)
-    with pytest.raises(ValueError, match="starts at"):
+    with pytest.raises(NoCrossover, match="0.354 at 1 Hz"):
         phase_margin(frequency, 0.5 / (1 + 1j * frequency))
-    with pytest.raises(ValueError, match="never falls below 1"):
+    with pytest.raises(NoCrossover, match="never falls below 1"):
         phase_margin(frequency, 1e9 / (1 + 1j * frequency))
     loop_gain = 1e3 / (1 + 1j * frequency)
     loop_gain[3] = np.nan
     with pytest.raises(ValueError, match="NaN"):
         phase_margin(frequency, loop_gain)
+
+
+def test_gain_at():
+    frequency = np.logspace(0, 4, 41)
+    loop_gain = -5 / (1 + 1j * frequency / 100)
+    assert gain_at(frequency, loop_gain, 10) == \
+        pytest.approx(5 / np.sqrt(1.01), rel=1e-6)
+    assert gain_at(frequency, loop_gain, 300) == \
+        pytest.approx(5 / np.sqrt(10), rel=1e-2)
+    with pytest.raises(ValueError, match="outside the data"):
+        gain_at(frequency, loop_gain, 0.5)
+
+
+def receptor_loop(make_cases, name):
+    frequency = np.logspace(-2, 7, 181)
+    amplifier = make_cases.receptor_amplifier(
+        make_cases.RECEPTOR_BAND_GAINS[name])
+    return frequency, make_cases.loop_gain(frequency, amplifier)
+
+
+def analytic_receptor(make_cases, name):
+    """In-band gain at 10 Hz, and the margin at the crossover above it."""
+    amplifier = make_cases.receptor_amplifier(
+        make_cases.RECEPTOR_BAND_GAINS[name])
+    loop_gain = lambda f: make_cases.loop_gain(f, amplifier)
+    crossover = brentq(lambda f: abs(loop_gain(f)) - 1, 10, 1e6, xtol=1e-6)
+    margin = 180 + np.degrees(np.angle(loop_gain(crossover)))
+    return abs(loop_gain(10.0)), margin, crossover
+
+
+def test_crossover_is_sought_above_the_band():
+    make_cases = load_make_cases()
+    frequency, loop_gain = receptor_loop(make_cases, "bright")
+    gain, expected, crossover = analytic_receptor(make_cases, "bright")
+    assert gain == pytest.approx(8.0, rel=0.01)
+    margin = phase_margin(frequency, loop_gain, above_hz=10)
+    assert margin.phase_margin_deg == pytest.approx(expected, abs=0.1)
+    assert margin.crossover_hz == pytest.approx(crossover, rel=5e-3)
+
+    # the dim loop crosses 1 below its band, through the adaptation pole
+    frequency, loop_gain = receptor_loop(make_cases, "dim")
+    assert phase_margin(frequency, loop_gain).crossover_hz < 1
+    with pytest.raises(NoCrossover, match="0.602 at 10 Hz"):
+        phase_margin(frequency, loop_gain, above_hz=10)
 
 
 def analytic_margin(make_cases):
@@ -95,17 +139,75 @@ def test_tian_recovers_the_loop_gain():
         phase_margin(frequency, current_only)
 
 
+def printed(output):
+    """Figures as {name: [values]}, and the plain lines."""
+    figures, plain = {}, []
+    for line in output.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures.setdefault(name, []).append(float(value))
+        else:
+            plain.append(line)
+    return figures, plain
+
+
 def test_command_line(capsys):
     expected = analytic_margin(load_make_cases())
     assert main(["margin", "--tian", str(CASES / "tian_v.txt"),
                  str(CASES / "tian_i.txt"), "--name", "fb"]) == 0
     assert main(["margin", str(CASES / "loop_t.txt")]) == 0
-    lines = capsys.readouterr().out.splitlines()
-    figures = dict(line.split(" = ") for line in lines)
+    figures, plain = printed(capsys.readouterr().out)
     assert set(figures) == {"fb_pm_deg", "fb_fc_hz", "loop_pm_deg",
                             "loop_fc_hz"}
-    assert float(figures["fb_pm_deg"]) == pytest.approx(expected, abs=0.05)
-    assert float(figures["loop_pm_deg"]) == pytest.approx(expected, abs=0.05)
+    assert figures["fb_pm_deg"] == [pytest.approx(expected, abs=0.05)]
+    assert figures["loop_pm_deg"] == [pytest.approx(expected, abs=0.05)]
+    assert plain[0].startswith("fb at tian_v.txt: crossover")
+
+
+def receptor_arguments(*names):
+    arguments = ["margin", "--name", "receptor", "--x", "x", "--probe", "vi",
+                 "--band", "10"]
+    for name in names:
+        arguments += ["--tian", str(CASES / f"receptor_{name}_v.txt"),
+                      str(CASES / f"receptor_{name}_i.txt"), "--label", name]
+    return arguments
+
+
+@pytest.mark.parametrize("names", [("mid", "bright"), ("bright", "mid")])
+def test_receptor_margins_and_lowest_gain(capsys, names):
+    make_cases = load_make_cases()
+    assert main(receptor_arguments(*names)) == 0
+    figures, plain = printed(capsys.readouterr().out)
+    expected = [analytic_receptor(make_cases, name) for name in names]
+    assert figures["receptor_pm_deg"] == \
+        [pytest.approx(margin, abs=0.1) for _, margin, _ in expected]
+    assert figures["receptor_fc_hz"] == \
+        [pytest.approx(crossover, rel=5e-3) for _, _, crossover in expected]
+    assert figures["receptor_gain"] == [pytest.approx(2.5, rel=0.01)]
+    assert [line.split(":")[0] for line in plain] == \
+        [f"receptor at {name}" for name in names]
+
+
+@pytest.mark.parametrize("names", [("dim", "bright"), ("bright", "dim")])
+def test_receptor_without_crossover(capsys, names):
+    assert main(receptor_arguments(*names)) == 0
+    figures, plain = printed(capsys.readouterr().out)
+    assert set(figures) == {"receptor_gain"}
+    assert figures["receptor_gain"] == [pytest.approx(0.6, rel=0.01)]
+    assert "receptor at dim: loop gain 0.602 at 10 Hz, so no crossover" in plain
+    assert plain[-1] == ("receptor margins not printed, since the loop has "
+                         "no crossover at dim")
+
+
+def test_loop_below_one_prints_no_margin(capsys):
+    assert main(["margin", str(CASES / "ac_band.txt"), "--loop", "out"]) == 0
+    figures, plain = printed(capsys.readouterr().out)
+    assert figures == {}
+    assert plain == [
+        "loop at ac_band.txt: no crossover, since |T| is 0.627 at 0.01 Hz, "
+        "not above 1",
+        "loop margins not printed, since the loop has no crossover at "
+        "ac_band.txt"]
 
 
 @pytest.mark.parametrize("arguments", [
@@ -113,7 +215,13 @@ def test_command_line(capsys):
     ["margin", str(CASES / "loop_t.txt"), "--tian", str(CASES / "tian_v.txt"),
      str(CASES / "tian_i.txt")],
     ["margin", "--tian", str(CASES / "tian_v.txt"), str(CASES / "absent.txt")],
-    ["margin", str(CASES / "ac_band.txt"), "--loop", "out"],
+    ["margin", "--tian", str(CASES / "tian_v.txt"),
+     str(CASES / "garbled.txt")],
+    ["margin", "--tian", str(CASES / "tian_v.txt"), str(CASES / "tian_i.txt"),
+     "--band", "1e9"],
+    ["margin", "--tian", str(CASES / "tian_v.txt"), str(CASES / "tian_i.txt"),
+     "--label", "a", "--label", "b"],
+    ["margin", str(CASES / "loop_t.txt"), "--name", "loop gain"],
 ])
 def test_command_line_failures(capsys, arguments):
     assert main(arguments) == 1

@@ -88,6 +88,18 @@ def test_command_line(capsys, command, name, upward):
     assert float(value) == pytest.approx(expected, rel=1e-2)
 
 
+def test_command_line_names_the_figure(capsys):
+    assert main(["corner", str(CASES / "ac_band.txt"), "--node", "out",
+                 "--ref", "20", "--name", "corner_100p"]) == 0
+    assert main(["corner", str(CASES / "ac_band.txt"), "--node", "out",
+                 "--ref", "20"]) == 0
+    first, second = capsys.readouterr().out.splitlines()
+    assert first.startswith("corner_100p_hz = ")
+    assert first.split(" = ")[1] == second.split(" = ")[1]
+    assert main(["corner", str(CASES / "ac_band.txt"), "--node", "out",
+                 "--ref", "20", "--name", "100p"]) == 1
+
+
 def test_command_line_failure(capsys):
     assert main(["f3db", str(CASES / "ac_band.txt"), "--node", "missing",
                  "--ref", "20"]) == 1

@@ -13,10 +13,9 @@ from yield_sweep import histogram, offset_sigma  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 
-TYPICAL = dict(gain_transient_v=0.254, gain_expansion_per_v=0.68, gain_dc_v=0.0384,
-               level_v=0.396, f_hp_hz=0.051, f0_hz=2635.0, f0_exponent=0.43, q=0.49,
-               offset_a_v=-6e-4, offset_b_v=-6e-4, dac_low_v=-0.0256, dac_high_v=0.0273,
-               comparator_offset_v=0.0)
+TYPICAL = dict(gain_transient_v=0.258, gain_dc_v=0.0382, level_v=0.381, f_hp_hz=0.0525,
+               f0_hz=2505.0, f0_exponent=0.338, q=0.536, q_exponent=-0.316, offset_a_v=-5e-4,
+               offset_b_v=-5e-4, dac_low_v=-0.0236, dac_high_v=0.0252, comparator_offset_v=0.0)
 
 
 def test_parameters_round_trip(tmp_path):
@@ -36,30 +35,43 @@ def test_parameters_write_needs_every_name(tmp_path):
 def test_parameters_reject_bad_files(tmp_path, spoil):
     lines = [f"{name} {TYPICAL[name]}" for name in NAMES]
     if spoil == "missing":
-        lines.pop(3)
+        lines.pop(NAMES.index("q_exponent"))
     elif spoil == "twice":
         lines.append(lines[0])
     elif spoil == "unknown":
-        lines.append("gain_ac_v 0.2")
+        lines.append("gain_expansion_per_v 0.7")
     elif spoil == "garbled":
-        lines[2] = "gain_dc_v 0.03x"
+        lines[NAMES.index("gain_dc_v")] = "gain_dc_v 0.03x"
     elif spoil == "extra field":
-        lines[5] = "f0_hz 2635 Hz"
+        lines[NAMES.index("f0_hz")] = "f0_hz 2505 Hz"
     path = tmp_path / "model.params"
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(ValueError):
         read_parameters(path)
 
 
+def low_pass_lag(f0, q, frequency):
+    ratio = frequency / f0
+    return math.degrees(math.atan2(ratio / q, 1 - ratio ** 2))
+
+
+@pytest.mark.parametrize("current", [100e-12, 1e-9, 10e-9])
+def test_small_signal_phase_known_answer(current):
+    # At 300 Hz the adaptation's lead is below 0.01 degrees, so the low-pass sets the phase
+    f0 = 2505.0 * (current / 1e-9) ** 0.338
+    q = 0.536 * (current / 1e-9) ** -0.316
+    assert small_signal_phase(TYPICAL, current, 300.0) == pytest.approx(
+        -low_pass_lag(f0, q, 300.0), abs=0.02)
+
+
 def test_brighter_pixel_lags_less():
-    # Pixel B 20% brighter has the higher f0, so it lags less at high frequency
+    # Pixel B 20% brighter has the higher f0 and the lower q, and lags a little less
     dim = small_signal_phase(TYPICAL, 1e-9, 300.0)
     bright = small_signal_phase(TYPICAL, 1.2e-9, 300.0)
+    expected = low_pass_lag(2505.0, 0.536, 300.0) - low_pass_lag(
+        2505.0 * 1.2 ** 0.338, 0.536 * 1.2 ** -0.316, 300.0)
+    assert bright - dim == pytest.approx(expected, abs=0.005)
     assert bright > dim
-    # Known answer at 1 nA and 300 Hz, the low-pass lag of f0 = 2635 Hz and q = 0.49
-    ratio = 300.0 / 2635.0
-    lag = math.degrees(math.atan2(ratio / 0.49, 1 - ratio ** 2))
-    assert dim == pytest.approx(-lag, abs=0.05)
 
 
 def test_offset_sigma_reads_only_the_untrimmed_rows():

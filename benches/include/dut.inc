@@ -7,5 +7,5 @@ xdut vdd vss iref pd_a pd_b out_a out_b cmp_clk swap half trim4 trim3 trim2 trim
 * The SR latch has no preferred state at the operating point. Start it with cmp_out low, as after
 * a decision that out_a is below out_b, so that it does not rest at its metastable point.
 * The nodeset serves operating points and the initial condition serves transients.
-.nodeset v(xdut.xcmp.q)=0 v(xdut.xcmp.q_b)={vdd}
-.ic v(xdut.xcmp.q)=0 v(xdut.xcmp.q_b)={vdd}
+.nodeset v(xdut.xopen.xcmp.q)=0 v(xdut.xopen.xcmp.q_b)={vdd}
+.ic v(xdut.xopen.xcmp.q)=0 v(xdut.xopen.xcmp.q_b)={vdd}

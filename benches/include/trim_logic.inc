@@ -1,4 +1,4 @@
-* trim_ctrl in d_cosim (Icarus), with bridges and kit buffers to the analog nodes
+* trim_ctrl in d_cosim (Icarus), with bridges, kit cells and estimated route loads on the analog nodes
 
 * The design is build/logic/trim_wrapper.vvp (make logic). Its input vector is
 * din[14:0] = {clk, rst_n, start, cmp_out, use_fuse, fuse_code[4:0], wait_exp[4:0]} and
@@ -15,7 +15,10 @@
 + vdd vss
 
 * Inputs
-aadc [clk rst_n start cmp_out use_fuse fuse4 fuse3 fuse2 fuse1 fuse0 wexp4 wexp3 wexp2 wexp1 wexp0]
+* The logic reads cmp_out through a kit buffer, whose input stands in for the load of the
+* logic's own input cell on the comparator's output inverter.
+xbuf_cmp_out b_cmp_out cmp_out vdd vss sg13g2_buf_1
+aadc [clk rst_n start b_cmp_out use_fuse fuse4 fuse3 fuse2 fuse1 fuse0 wexp4 wexp3 wexp2 wexp1 wexp0]
 + [d_clk d_rst_n d_start d_cmp_out d_use_fuse d_fuse4 d_fuse3 d_fuse2 d_fuse1 d_fuse0 d_wexp4 d_wexp3 d_wexp2 d_wexp1 d_wexp0]
 + trim_adc
 .model trim_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
@@ -39,6 +42,17 @@ xbuf_trim3 trim3 b_trim3 vdd vss sg13g2_buf_1
 xbuf_trim2 trim2 b_trim2 vdd vss sg13g2_buf_1
 xbuf_trim1 trim1 b_trim1 vdd vss sg13g2_buf_1
 xbuf_trim0 trim0 b_trim0 vdd vss sg13g2_buf_1
+
+* Routes between the logic and the analog blocks, 5 fF each, estimated and not extracted
+xwire_cmp_out cmp_out vss cparasitic c=5f
+xwire_cmp_clk cmp_clk vss cparasitic c=5f
+xwire_swap swap vss cparasitic c=5f
+xwire_half half vss cparasitic c=5f
+xwire_trim4 trim4 vss cparasitic c=5f
+xwire_trim3 trim3 vss cparasitic c=5f
+xwire_trim2 trim2 vss cparasitic c=5f
+xwire_trim1 trim1 vss cparasitic c=5f
+xwire_trim0 trim0 vss cparasitic c=5f
 
 * Outputs to the fuse pins
 aresult [d_code4 d_code3 d_code2 d_code1 d_code0 d_done d_fault]

@@ -3,7 +3,7 @@
 // Self-checking bench of trim_ctrl around the pair's behavioural model.
 module logic_bench;
 
-  localparam int  VOTES        = 7;
+  localparam int  VOTES        = 5;
   localparam real PERIOD_NS    = 100_000.0;
   localparam int  MID_SCALE    = 16;
 

@@ -2,7 +2,7 @@
 
 // Bench-only wrapper that gives d_cosim one input and one output vector.
 module trim_wrapper #(
-  parameter int VOTES = 7
+  parameter int VOTES = 5
 ) (
   input  wire [14:0] din,
   output wire [14:0] dout

@@ -1,6 +1,6 @@
 rodeye-pair comparator trip point for the model, a slow ramp of the difference with swap low
 
-* benches/model/run.py puts the corner's header, the cells and the supply ahead of this body
+* rodeye/model_bench.py puts the corner's header, the cells and the supply ahead of this body
 * and sets param common to the buffered output level at 1 nA.
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4 itl1=500

@@ -1,9 +1,9 @@
 rodeye-pair runs that the model's parameters are fitted to, at one corner
 
-* benches/model/run.py puts the corner's header, the cells, the pair's top level, the supply
+* rodeye/model_bench.py puts the corner's header, the cells, the pair's top level, the supply
 * and the idle pins ahead of this body.
 xdut vdd vss iref pd_a pd_b out_a out_b cmp_clk swap half trim4 trim3 trim2 trim1 trim0 cmp_out rodeye_pair
-.nodeset v(xdut.xcmp.q)=0 v(xdut.xcmp.q_b)={vdd}
+.nodeset v(xdut.xopen.xcmp.q)=0 v(xdut.xopen.xcmp.q_b)={vdd}
 .option method=gear reltol=1e-4 itl1=500
 
 * The step is that of the step bench. Operating points and AC take the DC value.
@@ -25,9 +25,9 @@ optran 1 1 1 0 0 0
 op
 let vsup = v(vdd)
 set supply = "$&vsup"
-let level = v(xdut.xcore.pix_a)
-let offset_a = v(out_a) - v(xdut.xcore.pix_a)
-let offset_b = v(out_b) - v(xdut.xcore.pix_b)
+let level = v(xdut.xopen.xcore.pix_a)
+let offset_a = v(out_a) - v(xdut.xopen.xcore.pix_a)
+let offset_b = v(out_b) - v(xdut.xopen.xcore.pix_b)
 let common = v(out_b)
 let mid = v(out_a) - v(out_b)
 echo "fit_level_v = $&level"
@@ -36,17 +36,13 @@ echo "fit_offset_b_v = $&offset_b"
 echo "fit_common_v = $&common"
 set mid = "$&mid"
 
-* Pixel level and mid-band gain at 0.5, 1 and 2 nA, for the DC slope and the gain's growth
-* with the output level
+* Pixel level at 0.5, 1 and 2 nA, for the DC slope
 foreach light 0.5n 1n 2n
   alter ipa dc=$light
   alter ipb dc=$light
   op
-  let pixel = v(xdut.xcore.pix_a)
-  set pixel = "$&pixel"
-  ac lin 1 20 20
-  let midband = mag(v(out_a)) / 1p
-  echo "fit_point = $light $pixel $&midband"
+  let pixel = v(xdut.xopen.xcore.pix_a)
+  echo "fit_point = $light $&pixel"
 end
 alter ipa dc=1n
 alter ipb dc=1n
@@ -72,12 +68,12 @@ alter @vtrim0[dc]=$supply
 * Small-signal response at 1 nA and 100 pA
 op
 ac dec 20 1m 1meg
-wrdata ac_1n.txt v(out_a)
+wrdata ac_1n.txt v(out_a) v(xdut.xopen.xcore.pix_a)
 alter ipa dc=100p
 alter ipb dc=100p
 op
 ac dec 20 1m 1meg
-wrdata ac_100p.txt v(out_a)
+wrdata ac_100p.txt v(out_a) v(xdut.xopen.xcore.pix_a)
 alter ipa dc=1n
 alter ipb dc=1n
 

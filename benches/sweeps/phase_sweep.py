@@ -43,14 +43,12 @@ CASES = (
 
 
 def small_signal_phase(parameters, current, frequency):
-    """Phase of the model's H(s) in degrees, linearised at the pixel's DC level."""
-    light = math.log(current / 1e-9)
-    level = parameters["gain_dc_v"] * light
-    expansion = parameters["gain_expansion_per_v"] * level
-    gain = parameters["gain_transient_v"] * (1.0 + expansion if level >= 0 else math.exp(expansion))
-    f0 = parameters["f0_hz"] * (current / 1e-9) ** parameters["f0_exponent"]
-    response = pixel_response(frequency, gain, parameters["gain_dc_v"], parameters["f_hp_hz"], f0,
-                              parameters["q"])
+    """Phase of the model's H(s) in degrees at the given photocurrent."""
+    ratio = current / 1e-9
+    f0 = parameters["f0_hz"] * ratio ** parameters["f0_exponent"]
+    q = parameters["q"] * ratio ** parameters["q_exponent"]
+    response = pixel_response(frequency, parameters["gain_transient_v"], parameters["gain_dc_v"],
+                              parameters["f_hp_hz"], f0, q)
     return math.degrees(cmath.phase(response))
 
 

@@ -26,6 +26,13 @@ SOURCE_SHUNT_FARADS = 2e-12
 LOAD_OHMS = 40e3
 LOAD_FARADS = 1e-12
 
+# receptor-like loops behind the same probe, flat between the adaptation
+# pole-zero and two amplifier poles, with 9 times the gain below the band
+RECEPTOR_ADAPT_POLE_HZ = 0.1
+RECEPTOR_DIVIDER = 9
+RECEPTOR_POLES_HZ = (200.0, 3e3)
+RECEPTOR_BAND_GAINS = {"dim": 0.6, "mid": 2.5, "bright": 8.0}
+
 
 def band_pass(frequency):
     s = 2j * np.pi * frequency
@@ -39,7 +46,20 @@ def amplifier(frequency):
     return LOOP_DC_GAIN / ((1 + s / first) * (1 + s / second))
 
 
-def loop_gain(frequency):
+def receptor_amplifier(band_gain):
+    """Amplifier that gives the probed loop a flat band of band_gain."""
+    def gain(frequency):
+        s = 2j * np.pi * frequency
+        pole = 2 * np.pi * RECEPTOR_ADAPT_POLE_HZ
+        adaptation = (1 + s / (RECEPTOR_DIVIDER * pole)) / (1 + s / pole)
+        first, second = (2 * np.pi * pole for pole in RECEPTOR_POLES_HZ)
+        divider = LOAD_OHMS / (LOAD_OHMS + SOURCE_OHMS)
+        return (RECEPTOR_DIVIDER * band_gain / divider * adaptation
+                / ((1 + s / first) * (1 + s / second)))
+    return gain
+
+
+def loop_gain(frequency, amplifier=amplifier):
     """Return ratio of the probed loop, from its Thevenin divider."""
     s = 2j * np.pi * frequency
     shunt = 1 + s * SOURCE_OHMS * SOURCE_SHUNT_FARADS
@@ -48,7 +68,7 @@ def loop_gain(frequency):
     return amplifier(frequency) / shunt * load / (load + source)
 
 
-def probe_runs(frequency):
+def probe_runs(frequency, amplifier=amplifier):
     """Solve the probed circuit node by node for both injections.
 
     The amplifier output e = -A*v(y) drives x through SOURCE_OHMS, x has
@@ -165,6 +185,15 @@ def cases():
     files["loop_t.txt"] = table(["frequency", "t"],
                                 [frequency, loop_gain(frequency)])
     files["tian_probe.cir"] = TIAN_DECK
+
+    frequency = np.logspace(-2, 7, 181)
+    for name, band_gain in RECEPTOR_BAND_GAINS.items():
+        voltage_run, current_run = probe_runs(frequency,
+                                              receptor_amplifier(band_gain))
+        files[f"receptor_{name}_v.txt"] = table(
+            ["frequency", "v(x)"], [frequency, voltage_run[:, 0]])
+        files[f"receptor_{name}_i.txt"] = table(
+            ["frequency", "i(vi)"], [frequency, current_run[:, 2]])
 
     # broken tables
     good = [STAMP, "time v(a)", "0.0 1.0", "1.0 2.0", "2.0 3.0"]

@@ -23,20 +23,18 @@ Each pixel sees its light in e-folds from 1 nA, x = ln(I / 1 nA). The adaptation
     da/dt = 2 pi f_hp_hz (x - a)
     r = level_v + gain_dc_v a + gain_transient_v (x - a)
 
-so the gain is gain_transient_v volts per e-fold well above f_hp_hz and gain_dc_v at DC. The transient gain also follows the output level. With d = r − level_v and k = gain_expansion_per_v, the receptor moves by dr/du = g(d) with u = x − a, where
+so the gain is gain_transient_v volts per e-fold well above f_hp_hz and gain_dc_v at DC. A second-order low-pass follows, whose natural frequency and quality factor each follow the photocurrent as a power law:
 
-    g(d) = gain_transient_v (1 + k d)      for d >= 0
-    g(d) = gain_transient_v exp(k d)       for d < 0
+    y'' = w0^2 (r - y) - (w0 / Q) y'
+    w0 = 2 pi f0_hz (I / 1 nA)^f0_exponent,    Q = q (I / 1 nA)^q_exponent
 
-so the gain rises in proportion above level_v and falls towards zero below it, and it never turns negative. With F(d) = ln(1 + k d) / (k gain_transient_v) above level_v and (1 − exp(−k d)) / (k gain_transient_v) below it, the light in e-folds that takes the receptor from level_v to d, the receptor stands where F(d) = F(gain_dc_v a) + u. For k = 0 this is the line above. The receptor's loop gain depends on Mn's drain voltage, which is the output itself, and where that loop gain is low (ff_hot) a +10% step sees about 12% more gain than the small signal at its start. The fit sets k from output levels within 30 mV of level_v, so far below 1 nA the exponential side is an assumption that no run checks. A second-order low-pass follows, whose natural frequency follows the photocurrent as a power law:
+For small signals this is the transfer function from x to y
 
-    y'' = w0^2 (r - y) - (w0 / q) y',    w0 = 2 pi f0_hz (I / 1 nA)^f0_exponent
-
-For small signals and k = 0 this is the transfer function from x to y
-
-    H(s) = (gain_transient_v s + gain_dc_v w_hp) / (s + w_hp) * w0^2 / (s^2 + s w0 / q + w0^2),    w_hp = 2 pi f_hp_hz
+    H(s) = (gain_transient_v s + gain_dc_v w_hp) / (s + w_hp) * w0^2 / (s^2 + s w0 / Q + w0^2),    w_hp = 2 pi f_hp_hz
 
 The -3 dB point against the gain at 10 Hz lies a little below f_hp_hz, at f_hp_hz sqrt(1 - 2 (gain_dc_v / gain_transient_v)^2) when the low-pass is far away.
+
+The receptor's loop is closed at every corner, and the compensation capacitor on node amp holds its bandwidth while its input node, whose conductance follows the photocurrent, gives the second pole. So as the light rises f0 rises and Q falls. At 1 nA the section is well damped (Q near 0.54), and at 100 pA it peaks (Q 0.98 to 1.11). The product f0 Q, which sets the lag well below f0, stays within 3% of 1310 Hz from 100 pA to 10 nA at tt. Above 1 nA the power laws run ahead of the pixel, whose third pole then takes over from the input node. At 10 nA and tt the model's f0 and Q are 5460 Hz and 0.26, where a fit to the pixel reads 3260 Hz and 0.39, and its lag at 300 Hz is 12.6 deg against the pixel's 14.2 deg. At ff_hot that lag is 10.5 against 14.2 deg. These figures come from scratch AC runs of the schematic core at 30 pA to 10 nA, which are not kept. At ss_cold and 10 nA amp sits 41 mV below the supply, so the load leaves saturation, the pixel's gain falls to 0.026 V per e-fold, and no model of this form applies.
 
 The buffers add their offsets, and DAC A adds an affine law to out_a:
 
@@ -49,24 +47,24 @@ cmp_out starts unknown, because the SR latch can power up either way. An unknown
 
 ## Integration
 
-Both pixels advance in fixed steps of 100 ns, the adaptation state first and then the low-pass, whose slope is updated before its output (semi-implicit Euler). With the fitted f0, w0 times the step is about 0.002 at 1 nA and 0.005 at 10 nA. The model stops with $fatal above 0.1, since the explicit update would then drift from the low-pass it stands for. In a scratch run that is not kept, with the parameters of an earlier version of tests/cases/logic_nominal.params and k = 0, a +10% step from 1 nA peaked at 24.57 mV, where the exact transfer function gives 24.59 mV.
+Both pixels advance in fixed steps of 100 ns, the adaptation state first and then the low-pass, whose slope is updated before its output (semi-implicit Euler). With the fitted f0 and q, the faster rate of the low-pass, w0 or w0 / Q, times the step is about 0.003 at 1 nA and 0.013 at 10 nA. The model stops with $fatal when either is above 0.1 at the present photocurrent, since the explicit update would then drift from the low-pass it stands for. In a scratch run that is not kept, with the model bench's parameters at tt and both exponents at 0, a +10% step from 1 nA peaked at 24.564 mV as the exact transfer function does, and the two differed by at most 31 uV.
 
 A step that leaves every state of a pixel unchanged means that the pixel has settled, and its loop then sleeps until the photocurrent changes. A still pair therefore costs nothing, which keeps the 210 s production wait of the logic bench cheap. A moving pair costs ten million steps per second of simulated time.
 
 ## Parameters
 
-Every parameter comes from a text file named by the plusarg `+model_params=PATH`, one `name value` pair a line in SI units. Lines starting with # are comments. The model has no default for any parameter and stops with $fatal when the plusarg is missing, the file cannot be opened, a line cannot be read as a name and one number, a name is unknown or given twice, or a name is missing. It also stops when gain_transient_v, f_hp_hz, f0_hz or q is not positive, when gain_expansion_per_v is negative, or when dac_high_v is not above dac_low_v, since the controller clears a bit when out_a is too high.
+Every parameter comes from a text file named by the plusarg `+model_params=PATH`, one `name value` pair a line in SI units. Lines starting with # are comments. The model has no default for any parameter and stops with $fatal when the plusarg is missing, the file cannot be opened, a line cannot be read as a name and one number, a name is unknown or given twice, or a name is missing. It also stops when gain_transient_v, f_hp_hz, f0_hz or q is not positive, or when dac_high_v is not above dac_low_v, since the controller clears a bit when out_a is too high.
 
 | Name | Unit | Meaning |
 |---|---|---|
 | gain_transient_v | V | pixel output per e-fold of photocurrent above the adaptation corner |
-| gain_expansion_per_v | 1/V | growth of the transient gain for each volt of pixel output above level_v |
 | gain_dc_v | V | pixel output per e-fold at DC |
 | level_v | V | pixel DC output at 1 nA |
 | f_hp_hz | Hz | pole of the adaptation |
 | f0_hz | Hz | natural frequency of the low-pass at 1 nA |
 | f0_exponent | | power of the photocurrent that the natural frequency follows |
-| q | | quality factor of the low-pass |
+| q | | quality factor of the low-pass at 1 nA |
+| q_exponent | | power of the photocurrent that the quality factor follows |
 | offset_a_v, offset_b_v | V | offsets of buffers A and B |
 | dac_low_v, dac_high_v | V | shift of out_a against out_b at codes 0 and 31 with half low |
 | comparator_offset_v | V | comparator offset, added to its + input |
@@ -92,7 +90,7 @@ The figures come from `make logic-bench` (mk/model.mk, which runs `sh benches/lo
 | above_span | logic_above_span | 32.64 | 31 | 1 | | pass |
 | comparator_plus | logic_comparator_plus, +3 mV | 12.54 | 12 | 0 | | pass |
 | comparator_minus | logic_comparator_minus, −3 mV | 18.58 | 19 | 0 | | pass |
-| light_mismatch | logic_nominal, pixel A at 1.1 nA | 11.12 | 11 | 0 | | pass |
+| light_mismatch | logic_nominal, pixel A at 1.1 nA | 11.46 | 11 | 0 | | pass |
 | start_held | logic_nominal | 13.77 | 14 | 0 | no second trim in 182 clocks with start high, a new trim once start has gone low and risen | pass |
 | start_through_reset | logic_nominal | 13.77 | 14 | 0 | no trim with start held high through reset, a trim once start has gone low | pass |
 | start_during_trim | logic_nominal | 13.77 | 14 | 0 | a start edge in search 2 restarts the trim | pass |
@@ -101,7 +99,7 @@ The figures come from `make logic-bench` (mk/model.mk, which runs `sh benches/lo
 | fuse_during_trim | logic_nominal | 13.77 | 14 | 0 | use_fuse in search 2 sets trim to fuse_code, swap and half fall by the third clock edge, cmp_clk stops, done and fault stay low | pass |
 | production_wait | logic_nominal, wait_exp = 21 | 13.77 | 14 | 0 | done after 2,097,235 clocks | pass |
 
-All trims except production_wait use wait_exp = 3. The production wait runs the whole 2^21 clocks (210 s of simulated time) at 10 kHz, so that the counter is checked as built rather than shortened, and it costs only the controller's clock edges because the model sleeps. A comparator offset of ±3 mV (1.76 LSB) alone would move a single search by one or two codes. With a noiseless comparator the searches should end at 10 and 14 (+3 mV) and at 20 and 17 (−3 mV), and the bench checks their rounded means, 12 and 19, which lie 0.54 and 0.42 LSB from x0.
+All trims except production_wait use wait_exp = 3. The production wait runs the whole 2^21 clocks (210 s of simulated time) at 10 kHz, so that the counter is checked as built rather than shortened, and it costs only the controller's clock edges because the model sleeps. A comparator offset of ±3 mV (1.91 LSB) alone would move a single search by one or two codes. With a noiseless comparator the searches should end at 10 and 14 (+3 mV) and at 20 and 17 (−3 mV), and the bench checks their rounded means, 12 and 19, which lie 0.54 and 0.42 LSB from x0.
 
 The planted fault tests/faults/logic_uninverted.patch leaves search 2's decision uninverted. Applied with `patch -p1` to a copy of the repository, it makes search 2 run to a rail in every trim, and logic.failures read 32, with every case failing on its code and, where x0 is inside the span, on fault.
 
@@ -121,21 +119,22 @@ The model bench (`python3 -m rodeye.model_bench`, the command bench model in sig
 |---|---|
 | level_v, offset_a_v, offset_b_v | operating point at 1 nA and code 15, the pixel output and each buffer's output less its pixel's |
 | dac_low_v, dac_high_v | out_a − out_b at codes 0 and 31 less its value at code 15 |
-| gain_transient_v, gain_dc_v, f_hp_hz, f0_hz, q | a fit of H(s) above to the AC response of out_a at 1 nA from 1 mHz to 1 MHz, on its complex logarithm |
-| f0_exponent | the same fit at 100 pA, from the two values of f0 |
-| gain_expansion_per_v | the gain of out_a at 20 Hz and the pixel level at 0.5, 1 and 2 nA, a least-squares line of the gain's relative change against the level's change through the point at 1 nA |
+| gain_transient_v, gain_dc_v, f_hp_hz, f0_hz, q | a fit of H(s) above to the AC response of pixel A's output (pix_a, ahead of buffer A) at 1 nA, on its complex logarithm, from 1 mHz to where its phase first falls below −135 deg |
+| f0_exponent, q_exponent | the same fit at 100 pA, from the two values of f0 and of q |
 | comparator_offset_v | the comparator alone at the output level, swap low, clocked at 100 kHz while in_a ramps from 1 mV below in_b to 1 mV above it, minus the difference where its decisions turn high |
 
-It then runs the step of the step bench on the transistors and on the model, in Icarus through benches/model/step_tb.sv, and prints step_error_pct, the largest difference of the two responses from the step to 60 ms in percent of the transistors' peak. It also prints the fitted parameters, f0 and q of the fit at 100 pA, and the slope of the pixel's DC level from 0.5 to 2 nA beside gain_dc_v.
+The fit stops at −135 deg because the receptor's third pole then takes the phase past −180 deg (−233 to −236 deg at 31.6 kHz and 1 nA in the bench's ac_1n.txt), which a second-order section cannot follow. It takes the pixel's own output rather than out_a because the model's buffers add only offsets. A fit on out_a would take in buffer A's dynamics, and the step would then no longer show a buffer that does more than add an offset.
 
-| Corner | gain_transient_v (V) | gain_expansion_per_v (1/V) | gain_dc_v (V) | f_hp_hz | f0_hz | f0_exponent | q at 1 nA and 100 pA | step_error_pct |
+The bench then runs the step of the step bench on the transistors and on the model, in Icarus through benches/model/step_tb.sv, and prints step_error_pct, the largest difference of the two responses at out_a from the step to 60 ms in percent of the transistors' peak. It also prints the fitted parameters, f0 and q of the fit at 100 pA, and the slope of the pixel's DC level from 0.5 to 2 nA beside gain_dc_v.
+
+| Corner | gain_transient_v (V) | gain_dc_v (V) | f_hp_hz | f0_hz | f0_exponent | q | q_exponent | step_error_pct |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.254 | 0.68 | 0.0384 | 0.051 | 2635 | 0.43 | 0.49, 1.14 | 3.66 |
-| ss_cold | 0.233 | 0.60 | 0.0344 | 0.022 | 2586 | 0.43 | 0.47, 1.11 | 3.65 |
-| ff_hot | 0.201 | 11.6 | 0.0390 | 0.280 | 3428 | 0.21 | 0.59, 0.59 | 6.42 |
+| tt | 0.258 | 0.0382 | 0.0525 | 2505 | 0.338 | 0.536 | −0.316 | 4.41 |
+| ss_cold | 0.219 | 0.0341 | 0.0210 | 2571 | 0.341 | 0.531 | −0.304 | 4.55 |
+| ff_hot | 0.289 | 0.0420 | 0.329 | 2462 | 0.363 | 0.542 | −0.258 | 4.87 |
 
-The figures come from the model bench at each corner with the core extracted, in `signoff run signoff/rodeye_pair.toml` under .ci/run on commit 7ab6cc5. The DC slope beside gain_dc_v agrees within 3% at every corner. q is held at its 1 nA value, so below 1 nA at tt and ss_cold the model's low-pass is better damped than the pixel's. The DC level follows gain_dc_v from its 1 nA value in a straight line against the e-folds of light, while the pixel's DC curve flattens at low light. At ff_hot and 30 pA the model's pixel sits at 82 mV, where the levels bench reads 128 mV at 70 C.
+The figures come from `signoff sim signoff/rodeye_pair.toml model --corner CORNER --samples 0 --schematic` at each corner, so with the core as its schematic rather than extracted. The DC slope beside gain_dc_v agrees within 2% at every corner. The largest difference falls 55 to 75 us after the step, where the model rises 0.9 to 1.3 mV ahead of the transistors because it lacks their third pole. From 1 ms on the two agree within 0.45 mV at every corner. The DC level follows gain_dc_v from its 1 nA value in a straight line against the e-folds of light, while the pixel's DC curve flattens at low light. At tt and 30 pA the model's pixel sits at 247 mV where a scratch operating point reads 263 mV, and at ff_hot at 29 mV where it reads 46 mV.
 
-The first version of the model had a fixed transient gain and an f0 in proportion to the photocurrent. Its step error was 4.8, 5.0 and 13.2% at tt, ss_cold and ff_hot, because at ff_hot the transistors' step settled at 22.1 mV where the small-signal gain gave 19.3 mV. The gain's growth with the output level, fitted from the three lights, closes that gap. The fitted f0 also followed the photocurrent only as its power 0.43 at tt, which the exponent now carries.
+Before the level-shifting follower, the receptor's loop at ff_hot had a low loop gain that rose with Mn's drain voltage, which was the output itself, and the model's transient gain followed its output level through a parameter gain_expansion_per_v. Once the follower closed the loop, the same bench in the same kind of run read step errors of 33.5% at tt and 34.8% at ff_hot, and at ss_cold the fitted growth came out negative, which the model refused. The fit then took the whole band up to 1 MHz, and to follow the third pole it put the section's gain 9 to 12% below the mid-band gain and q near 0.95, so the model settled low and rang where the transistors rise cleanly. The band limit cures that. The gain's growth no longer earns its place. Fitted from 0.5 and 2 nA it read 0.53, −1.43 and 1.28 per volt at tt, ss_cold and ff_hot, and in scratch runs of the earlier model with the new fits it raised the step error from 4.7 to 4.9% at tt and from 5.2 to 6.5% at ff_hot, so we removed it. With q held at its 1 nA value those scratch runs read 4.7, 4.9 and 5.2%, and letting q follow the light gives the figures in the table.
 
-The planted circuit fault tests/faults/output_wire_unit.patch types the estimated wire load on out_a as 15p. Under it the model bench read a step error of 20.8 to 22.0% over the three corners in the fault check of the CI run on commit 7ab6cc5, because buffer A then adds a pole near the pixel's own, which the model's buffers do not have.
+The planted circuit fault tests/faults/output_wire_unit.patch types the estimated wire load on out_a as 15p. Buffer A then adds a pole near the pixel's own, which the model's buffers do not have. On a patched copy the model bench read a step error of 14.0, 14.8 and 14.5% at tt, ss_cold and ff_hot, with the core as its schematic. With the fit on out_a it read only 6.7% at tt and 6.9% at ff_hot, because the section took in the buffer's pole.
