@@ -16,7 +16,7 @@ include mk/model.mk
 include mk/flow.mk
 include mk/sweeps.mk
 
-.PHONY: all venv test layout layout-plot trim leak levels noise comparator crossed powerup signoff clean
+.PHONY: all venv test layout layout-plot plots trim leak levels noise comparator crossed powerup signoff clean
 
 all: venv logic layout
 
@@ -43,6 +43,12 @@ build/gds/core.gds: $(wildcard layout/*.py) | venv
 # Picture of the drawn core for the documents, committed as doc/core_layout.png
 layout-plot: build/gds/core.gds
 	$(PYTHON) layout/plot.py $< doc/core_layout.png
+
+# The datasheet's curves, redrawn from a sign-off run's folder
+PLOT_SPEC ?= build/signoff/rodeye_pair/spec
+
+plots: $(VENV)/plotting
+	$(PYTHON) doc/plots.py $(PLOT_SPEC) doc
 
 test: all
 	$(PYTHON) -m pytest -q tests

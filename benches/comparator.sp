@@ -53,14 +53,15 @@ bctrl 0 ctrl i = v(gate) * (v(sar) * v(pol) * (1 - 2 * v(cmp_out) / v(vdd)) + v(
 
 * The run starts with vprobe at the difference of zero. Decisions 0 to 3 see that static
 * difference and give the kick. After decisions 3 to 10 ctrl takes binary-search steps from
-* 2 mV down to 16 uV toward the trip point, after decision 11 it steps back 20 uV and after
-* decisions 12 to 21 it rises by 4 uV each. The signed steps follow the decision just taken,
+* 2 mV down to 16 uV toward the trip point, after decision 11 it steps back 40 uV and after
+* decisions 12 to 31 it rises by 4 uV each. The search can end up to 31 uV from the trip
+* point, and a window of 20 uV either side missed it at code 31 at tt. The signed steps follow the decision just taken,
 * with vpol +1 for swap low and -1 for swap high.
 vpol pol 0 1
 vsar sar 0 pwl(0 0 360u 0 361u 2 460u 2 461u 1 560u 1 561u 0.5 660u 0.5 661u 0.25 760u 0.25
 + 761u 0.125 860u 0.125 861u 0.0625 960u 0.0625 961u 0.03125 1060u 0.03125 1061u 0.015625
 + 1160u 0.015625 1161u 0)
-vfix fix 0 pwl(0 0 1160u 0 1161u -0.02 1260u -0.02 1261u 0.004 2260u 0.004 2261u 0)
+vfix fix 0 pwl(0 0 1160u 0 1161u -0.04 1260u -0.04 1261u 0.004 3260u 0.004 3261u 0)
 
 .control
 set num_threads=1
@@ -118,7 +119,7 @@ foreach code 0 15 31
       alter @vpol[dc] = -1
     end
     save v(out_a) v(out_b) v(cmp_out)
-    tran 10u 2.3m 0 10u
+    tran 10u 3.3m 0 10u
 
     * Each output's kick at decision 1, against its value 0.1 us before the rising edge at
     * 150 us. The peak after the rising edge is taken up to the falling edge at 200 us, the
@@ -150,7 +151,7 @@ foreach code 0 15 31
     linearize v(out_a) v(out_b) v(cmp_out)
     let difference = v(out_a) - v(out_b)
     let decided = v(cmp_out)
-    if length(difference) lt 231
+    if length(difference) lt 331
       echo "error: the transient at code $code, $name, ended early"
       continue
     end
@@ -158,13 +159,13 @@ foreach code 0 15 31
     * Kick, the change over the period that follows decision 1
     let kick_mv = 1000 * (difference[24] - difference[14])
 
-    * Fine scan, decisions 12 to 22. Each decision is read 10 us before its falling clock
+    * Fine scan, decisions 12 to 32. Each decision is read 10 us before its falling clock
     * edge and the difference it saw 10 us before its rising edge.
     let half_supply = $supply / 2
     let trip_mv = 0
     let flips = 0
     let k = 12
-    while k lt 23
+    while k lt 33
       let seen = difference[10 * k + 4]
       let high = decided[10 * k + 9] gt half_supply
       if k gt 12

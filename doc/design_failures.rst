@@ -1,9 +1,10 @@
 Design failures
 ===============
 
-Each entry is a failure we met while designing the first cut, with its cause and the fix.
-Figures are from the schematic. Where a figure comes from a one-off run of single devices
-or of an earlier version of a cell, the entry says so, and that deck is not kept.
+Each entry is a failure we met while designing, with its cause and the fix. Figures are from
+the schematic unless the entry names the extracted core. Where a figure comes from a one-off
+run of single devices or of an earlier version of a cell, the entry says so, and that deck is
+not kept.
 
 Mfb gate leakage from its drain
 -------------------------------
@@ -127,7 +128,7 @@ drain voltage, and the error reaches 2.2 mV at 127 mV.
 Receptor loop gain at ff_hot and low light
 ------------------------------------------
 
-This one is still open after three recorded attempts, all from the loop bench at ff_hot on
+This one stayed open through three recorded attempts, all from the loop bench at ff_hot on
 the schematic. The figures are the receptor's in-band loop gain at 100 pA, 0.3 nA and 1.1 nA.
 
 1. First cut (one 0.3 x 10 um Mn, element saturating at 0 and 27 C): out near 0.07 V at
@@ -144,8 +145,11 @@ the schematic. The figures are the receptor's in-band loop gain at 100 pA, 0.3 n
    of -23 deg at tt and left the pixel output at 33 to 60 mV at ff_hot, below what the buffer
    can follow.
 
-The follower is the structural fix that remains. It needs a compensation capacitor on Mn's
-drain to keep the dominant pole there and a buffer that follows down to about 50 mV.
+Fix: the follower of attempt 3, now with a compensation capacitor on Mn's drain (amp) that
+keeps the dominant pole there, on a load whose current no longer runs high. The loop bench
+reads in-band loop gains of 6.4 to 10.4 and margins of 63, 73 and 83 deg at ff_hot (schematic,
+`signoff sim` of the loop bench). The pixel output at ff_hot still sits below what the buffer
+follows at 30 and 100 pA (Buffer error at ff_hot in dim light, below).
 
 Mfb's drain on a follower of out
 --------------------------------
@@ -180,14 +184,15 @@ Net fb leakage at 10 nA, 0 and 27 C
 -----------------------------------
 
 This one is still open. At 10 nA and 0 or 27 C the net leakage flows out of fb at tt and
-ss_cold (−2 to −10 fA), against the plan's rule of one sign everywhere. Both pixels' Mfb drains
-draw their photocurrent from vfd, 20 nA at 10 nA of light, and vfd then falls 20 to 30 mV below
-fb. We doubled vfd's source (xpfd with m=2), and the leak bench with both pixels read vfd 195
-to 230 mV above fb at 10 nA. The net at 10 nA rose to +1.5 and +3.6 fA at tt but stayed at −7.0
-and −4.2 fA at ss_cold, because most of Mfb's gate current at that light is tunnelling into its
-channel, which does not follow vfd. The larger vfd also raised the net leakage at 70 C and
-30 pA by a fifth (tt 242 fA against 204 fA), which would raise the adaptation corner. The
-change was not kept.
+ss_cold, against the plan's rule of one sign everywhere. Both pixels' Mfb drains drew their
+photocurrent from one vfd, 20 nA at 10 nA of light, and vfd then fell 20 to 30 mV below fb. We
+first doubled vfd's source (xpfd with m=2). The leak bench with both pixels read vfd 195 to
+230 mV above fb at 10 nA, and the net at 10 nA rose to +1.5 and +3.6 fA at tt but stayed at
+−7.0 and −4.2 fA at ss_cold, because most of Mfb's gate current at that light is tunnelling
+into its channel, which does not follow vfd. That change was not kept then. Each pixel now has
+its own drain supply (Shared vfd under a bright neighbour, below), which under uniform light
+is the same as the doubled source. The leak bench now reads −1.06 fA at tt and 0 C and −6.26
+and −4.94 fA at ss_cold at 10 nA, and every other case flows into fb.
 
 Photodiode tracks beside the pixel outputs
 ------------------------------------------
@@ -220,7 +225,8 @@ low and rises as out moves up, since out is Mn's drain voltage. The mid-band gai
 0.138, 0.206 and 0.270 V per e-fold at 0.5, 1 and 2 nA, with the pixel output at 193, 219 and
 248 mV. Fix: the model's transient gain follows its output level by a factor fitted from those
 three points, 11.6 per volt at ff_hot and below 0.7 per volt at tt and ss_cold, and the step
-error reads 3.7, 3.7 and 6.4%.
+error reads 3.7, 3.7 and 6.4%. The law was dropped once the follower closed the loop at ff_hot
+(Model fit with the follower).
 
 Untrimmed offset sigma above 5 mV
 ---------------------------------
@@ -252,3 +258,97 @@ left, and scaling the shares by area gives about 5.8 mV in all. Halving it needs
 multiply its gate tunnelling on fb, 40 to 200 fA at 10 nA, by four and undo the node's leakage
 balance and the adaptation corner at 70 C. The trim removes the offset in any case (trim row,
 0.031 to 1.47 mV over 30 samples).
+
+Compensation capacitor as a MOS gate
+------------------------------------
+
+The plan made C_comp an nMOS gate capacitor of about 4 pF. A 10 x 10 um lv nMOS gate tunnels
+1.6 nA at 0.9 V at ss, 0 C and 7.8 nA at tt (single-device deck, not kept), and amp sits at 0.6
+to 1.0 V at tt and ss_cold. The 320 um2 gate would draw several nA from a 27.5 nA load and its
+conductance would swamp the stack's output conductance. Fix: C_comp is one 50 x 50 um
+cap_cmim a pixel (3.75 pF at typ), still one device, placed beside the amplifiers.
+
+Bias copies of a reference diode in triode
+------------------------------------------
+
+The first repair of the bias put a cascode over the load copy with the old 1 x 10 um units.
+At tt and ss_cold the loads then carried 27.2 to 29.4 nA for 27.5 nA, but at ff, 70 C they
+carried 31.8 to 32.4 nA (scratch levels deck on the schematic). There the reference diode's
+V_GS was only 43 mV at 2.5 nA a unit, so the diode ran in triode, and the cascode's own drain
+shift of about 15 mV moved the copy's bottom device by 16%. A copy of a 1 x 10 um diode also
+moved its current by 35% as its drain went from 0.1 to 1.3 V at tt (single-device deck). Fix:
+every unit of the reference, its cascode and the load copy is two 0.15 x 10 um devices in
+series, whose V_GS of 74 mV at ff, 70 C keeps the bottom devices near saturation. The bias
+bench reads at most 5.0% of error at 1.14 and 1.32 V at every corner.
+
+Levels after the bias repair
+----------------------------
+
+With the loads at 27.5 nA instead of up to 40 nA, pd fell about 11 mV at ff, 70 C, and with a
+single 0.15 x 10 um follower Mn's drain sat at 215 mV at 1.32 V and 100 pA, against 240 mV
+(scratch levels deck on the schematic). Fix: the follower is two 0.2 x 10 um devices in series,
+which lifts amp by about 45 mV there and leaves the load 113 mV at ss, 0 C, 1.14 V and 3 nA
+(schematic) and 103.5 mV on the extracted core (levels bench, ss_cold).
+
+A weaker Mfb to lift the pixel output
+-------------------------------------
+
+To lift the pixel output at ff, 70 C and 30 pA, where the buffer cannot follow it, we tried
+Mfb as 0.3 x 10 um with a 0.3 x 10 um follower (scratch levels deck on the schematic). The
+output there rose by only 7 mV, since Mfb runs with a negative V_GS at that light, while at
+ss, 0 C and 3 nA the out − fb drop changed sign and the load collapsed to 24.5 mV. The change
+was not kept.
+
+Buffer error at ff_hot in dim light
+-----------------------------------
+
+This one is still open, as the row buffer_follow. At ff, 70 C the pixel output sits at 48 mV
+at 30 pA and 85 mV at 100 pA (levels bench on the extracted core), where the buffer's nMOS
+mirror cannot stay in saturation, and out_a errs by 14.9 mV at 30 pA. The follower made it
+worse, because Mn's stack now saturates and pd falls, and the repaired bias lowered pd further.
+A mirror with 2 x 1 um upper devices in place of 10 x 1 um (scratch levels deck) still erred
+by 12.8 mV at 30 pA, and its error at ss, 0 C and 3 nA grew from 0.57 to 1.92 mV, so it was not
+kept. Lifting the output by the 100 mV that the buffer needs there would take the load's
+headroom at ss, 0 C and 3 nA, which is 103.5 mV.
+
+DAC span after the reference change
+-----------------------------------
+
+With the reference built from narrow two-device units, the DAC unit bias, a plain copy with its
+drain near vdd, no longer ran high. The dac bench at ss_cold read −17.0 and +18.2 mV, only
+1 mV over the specification's 16 mV, and 1.14 mV of LSB (schematic). Fix: the DAC unit
+diodes are four instead of five, so each unit carries about 0.63 nA, and the element replica
+sink takes four diode copies to keep its 0.6 nA. The dac bench at ss_cold then read −21.6 and
++23.1 mV (schematic).
+
+Shared vfd under a bright neighbour
+-----------------------------------
+
+With one vfd for both pixels, pixel A going from 100 pA to 10 nA pulled vfd down 70 to 80 mV and
+moved pixel B's output by 2.2 to 4.9 mV (scratch deck on the schematic, at each corner's
+temperature). Doubling the source and the replica halved that to 1.1 to 2.4 mV, and tripling
+them would have taken the quiescent current from 377 to about 404 nA. Fix: each pixel has its
+own vfd, a source and replica of one unit each, so the doubled current now serves both pixels
+separately. The levels bench on the extracted core reads at most 0.056 mV of move at every
+corner.
+
+Power-up with the larger divider
+--------------------------------
+
+After power-up fb starts about 0.36 V below vss, where the operating point at zero supply puts
+it with the photocurrent already flowing, and it charges through the element's saturated
+branch. With 324 units on fb and the replica at its design current, the outputs settle to
+0.2 mV in 52.8 s at tt and 253 s at ss, 1.14 V, 27 C (power-up bench on the extracted core, 600 s
+runs), against 26.7 and 93.9 s before. The production wait therefore rose to wait_exp = 23
+(doc/trim_ctrl.md).
+
+Model fit with the follower
+---------------------------
+
+With the follower in the loop the model bench at ff_hot read a step error of 34.8%. The fit
+covered 1 mHz to 1 MHz, where the pixel's third pole takes its phase to −235 deg, so the
+second-order fit traded away its mid-band gain, and its Q no longer described the pixel at
+100 pA and 10 nA. The transient gain's output-level law came out with opposite signs at the
+three corners. Fix: the fit stops where the phase first passes −135 deg, Q follows the light by
+its own power law, and the output-level law is gone (doc/model.md). The step error reads 4.4,
+4.8 and 4.9% at tt, ss_cold and ff_hot on the extracted core.

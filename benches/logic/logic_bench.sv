@@ -425,8 +425,8 @@ module logic_bench;
   // Every wait above is bounded, so this only ends a bench that has gone wrong, and it prints
   // no figure.
   initial begin
-    #(300.0 * 1e9);
-    $fatal(1, "logic_bench: still running after 300 s of simulated time");
+    #(1000.0 * 1e9);
+    $fatal(1, "logic_bench: still running after 1000 s of simulated time");
   end
 
   initial begin
@@ -458,10 +458,10 @@ module logic_bench;
     fuse_during_trim_case();
 
     // Production wait
-    // This runs all 2^21 clocks at 10 kHz, 210 s of simulated time, so that the wait counter
+    // This runs all 2^23 clocks at 10 kHz, 839 s of simulated time, so that the wait counter
     // is checked as built. The pixels sleep while their light is still, so the case costs
     // only the controller's clock edges.
-    trim_case("production_wait",    "logic_nominal.params",          1e-9,   1e-9, 21);
+    trim_case("production_wait",    "logic_nominal.params",          1e-9,   1e-9, 23);
 
     $display("failures = %0d", failures);
     $finish(0);

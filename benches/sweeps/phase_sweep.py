@@ -29,10 +29,10 @@ SAMPLES_PER_CYCLE = 200
 FADE_CYCLES = 0.25
 SETTLE_S = 5e-3
 
-# A moving pair costs about 0.34 s of CPU for each millisecond of simulated time, so a
-# frequency costs about 0.85 s of CPU divided by the frequency in hertz. No case goes below
+# A moving pair costs about 0.13 s of CPU for each millisecond of simulated time, so a
+# frequency costs about 330 s of CPU divided by the frequency in hertz. No case goes below
 # 10 Hz, the specification's grating, which we run at 1 nA only, because 1 Hz would cost
-# 14 minutes of CPU for each case and 0.1 Hz over two hours.
+# 5.5 minutes of CPU for each case and 0.1 Hz about an hour.
 FREQUENCIES = (10.0, 20.0, 50.0, 100.0, 200.0, 300.0)
 CASES = (
     ("100 pA", 100e-12, 100e-12, 20.0),

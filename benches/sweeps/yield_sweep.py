@@ -27,12 +27,13 @@ GM_OVER_I = 0.016 / (THRESHOLD_MISMATCH["pmos"] / math.sqrt(20.0))
 # Devices whose threshold sets DAC A's span in volts, the ratio of its current to the current
 # of buffer A's tail, each with its total area in um2. Separate instances and the bits of
 # the DAC draw apart, and a set of equal draws acts as one draw on their total area. The
-# reference diode xmr feeds both ratios and drops out.
+# reference diode xmr feeds both ratios and drops out, and the cascode over xn1 sets no
+# current.
 SPAN_DEVICES = (
     ("xu0 to xu4", "DAC A's 31 units", "pmos", 31 * 2.0 * 10.0),
-    ("xpbd", "DAC bias diode", "pmos", 5 * 2.0 * 10.0),
-    ("xn2", "DAC bias copy of the reference", "nmos", 1.0 * 10.0),
-    ("xn1", "load and tail bias copy of the reference", "nmos", 8 * 1.0 * 10.0),
+    ("xpbd", "DAC bias diode", "pmos", 4 * 2.0 * 10.0),
+    ("xn2a, xn2b", "DAC bias copy of the reference", "nmos", 2 * 0.15 * 10.0),
+    ("xn1a, xn1b", "load and tail bias copy of the reference", "nmos", 11 * 2 * 0.15 * 10.0),
     ("xpbp", "load and tail bias diode", "pmos", 1.0 * 4.0),
     ("xmt1, xmt2", "buffer A's tail", "pmos", 2 * 1.0 * 4.0),
 )

@@ -3,7 +3,7 @@
 // Trims of the model under trim_ctrl, one for each parameter file of a numbered set.
 module yield_tb;
 
-  localparam int  VOTES       = 7;
+  localparam int  VOTES       = 5;
   localparam int  WAIT_EXP    = 3;
   localparam real PERIOD_NS   = 100_000.0;
   localparam int  TRIM_CLOCKS = 3 + 2 ** WAIT_EXP + 10 * (VOTES + 1);

@@ -4,7 +4,9 @@ rodeye-pair is a trimmed two-pixel adaptive photoreceptor front end for an optic
 small robots, on IHP SG13G2 at 1.14 to 1.32 V and 0 to 70 C. Its headline figure is the phase
 between the two pixels on a 10 Hz grating.
 
-Each pixel is Delbrück's adaptive logarithmic photoreceptor followed by a unity-gain buffer. At
+Each pixel is Delbrück's adaptive logarithmic photoreceptor followed by a unity-gain buffer. A
+level-shifting follower inside each receptor loop keeps the amplifier saturated at the fast, hot
+corner, and a MIM capacitor on the amplifier's drain holds the loop's dominant pole. At
 production test a small SAR controller trims the DC offset between the two buffered outputs
 through a 5-bit current DAC in buffer A's mirror, reading a StrongARM comparator placed across
 the outputs.
@@ -15,7 +17,7 @@ the outputs.
                          trim_dac      │          │      └─────▲──────┘
  pd_b ─► photoreceptor B ─► buffer B ─┴─► out_b ─┘            │ cmp_clk
                          (DAC copy at 01111)
- iref ─► bias ─► vbp (loads, tails), vbd (DAC units), vfd (Mfb drains), vbe (element bias)
+ iref ─► bias ─► vbp (loads, tails), vbd (DAC units), vfd_a, vfd_b (Mfb drains), vbe (element bias), vbf (follower sinks)
  clk 10 kHz ─► trim_ctrl ─► trim[4:0], half, swap, cmp_clk, code[4:0], done, fault
 ```
 
@@ -76,16 +78,20 @@ signoff/core.toml, as CI does after `make test`.
 Diagnostic runs that no row judges are make targets too: `make leak` and `make levels` (the
 adaptive node at every corner), `make noise` (noise at the comparator input beside the LSB),
 `make comparator` (trip points and kick), `make crossed` (the crossed corners, a few minutes
-on two cores) and `make powerup` (output settling after power-up, about 145 s of CPU).
+on two cores) and `make powerup` (output settling over 600 s after power-up, about 490 s of
+CPU).
 `make logic-bench` and `make reset-test` run the trim controller's Icarus benches, `make flow`
 takes it through the stock flow into build/flow, and `make sweep-phase` and `make sweep-yield`
-run the model's longer records (doc/model_sweeps.md). `python3 doc/plots.py SPEC_FOLDER doc`
+run the model's longer records (doc/model_sweeps.md). `make plots PLOT_SPEC=FOLDER`
 redraws the datasheet's curves from a run.
 
 The project needs `signoff`, the project's sign-off tool, on the path, with ngspice 45,
 Icarus Verilog 13, Verilator 5, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME,
-Magic, Netgen, KLayout with its Python module and the IHP SG13G2 kit under $PDK_ROOT. Python
-needs numpy, scipy and pytest, and matplotlib for the plots. Only a run whose last line is
+Magic, Netgen, KLayout and the IHP SG13G2 kit under $PDK_ROOT, and python3 with its venv module.
+The Makefile makes its own Python environment in build/venv from pyproject.toml, with numpy,
+scipy, pytest and the klayout module from PyPI, and adds matplotlib for the plots and the model
+sweeps. The make targets that call signoff put that environment first on the path, since the
+benches' scripts run as python3. Only a run whose last line is
 SIGNOFF PASS is signed off. While rows or parts are still open, the run ends SIGNOFF OPEN and
 signoff/pending lists each open item with its reason.
 

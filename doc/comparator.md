@@ -162,34 +162,46 @@ The clock runs at 10 kHz through a kit buffer, as from the trim controller, and 
 |---|---|
 | 0 to 3 | static, as the operating point left it |
 | 4 to 11 | binary search toward the trip point, steps from 2 mV down to 16 uV in the direction the previous decision asks for |
-| 12 | 20 uV below the end of the search |
-| 13 to 22 | rises by 4 uV a decision, whatever the decisions |
+| 12 | 40 uV below the end of the search |
+| 13 to 32 | rises by 4 uV a decision, whatever the decisions |
 
-We read cmp_out 10 us before each falling edge and out_a − out_b 10 us before each rising edge. The trip point is the mean of the differences seen by the first decision that flips in the fine scan (decisions 12 to 22) and by the decision before it, so the resolution is 4 uV. The kick is the change of out_a − out_b from before decision 1 to before decision 2, at the static difference. With swap high the search follows the inverted decision.
+We read cmp_out 10 us before each falling edge and out_a − out_b 10 us before each rising edge. The trip point is the mean of the differences seen by the first decision that flips in the fine scan (decisions 12 to 32) and by the decision before it, so the resolution is 4 uV. The kick is the change of out_a − out_b from before decision 1 to before decision 2, at the static difference. With swap high the search follows the inverted decision.
 
-For each code c and swap state s (straight for swap low, swapped for swap high) the bench prints trip_code{c}_{s}_mv, kick_code{c}_{s}_mv and flips_code{c}_{s}, the number of times the decision changes in the fine scan. A count above 1 means that decisions within about 10 uV of the trip point went both ways. A corner takes about 250 s of CPU at tt and ss_cold and 285 s at ff_hot.
+For each code c and swap state s (straight for swap low, swapped for swap high) the bench prints trip_code{c}_{s}_mv, kick_code{c}_{s}_mv and flips_code{c}_{s}, the number of times the decision changes in the fine scan. A count above 1 means that decisions within about 10 uV of the trip point went both ways.
 
 Two hazards of the simulator shaped the bench. With the clock driven through 1 kOhm, as in the earlier version, the transient stopped with a timestep too small at a clock edge, at a falling edge with 20 ns edges at tt and at a rising edge with 1 ns edges at ss_cold. The kit buffer avoids this. At reltol = 1e-4 a decision taken soon after a large step of the difference also carries an error of the simulation. A run that stepped the difference by the whole 26 mV offset of code 0 within the transient read trip points of +0.43 and +0.41 mV at tt with swap low and high, and the same run with reltol = 1e-5 read −7 uV with swap low. The bench therefore starts at the balance, and its largest step is the 2 mV of the search.
 
 ### Results
 
-The figures come from `signoff sim signoff/rodeye_pair.toml comparator --corner C --samples 0` at each corner, on the schematic with the estimated wire loads and without mismatch. The bench prints them in mV, the table gives uV.
+The figures come from `signoff sim signoff/rodeye_pair.toml comparator --corner C --samples 0` at each corner on commit 6ca2795 with the present bench, the core extracted and the other blocks as schematics, without mismatch. The bench prints them in mV, the table gives uV. The kick column is the change that one decision leaves at the next.
 
-| Corner | Code | Trip, swap low (uV) | Trip, swap high (uV) | Kick, swap low (uV) | Kick, swap high (uV) | Flips, low, high |
+| Corner | Code | Trip, swap low (uV) | Trip, swap high (uV) | Kick left, swap low (uV) | Kick left, swap high (uV) | Flips, low, high |
 |---|---|---|---|---|---|---|
-| tt | 0 | −5.4 | −5.9 | −0.18 | −0.07 | 1, 1 |
-| tt | 15 | +1.7 | −0.4 | +0.04 | −0.26 | 1, 1 |
-| tt | 31 | +3.2 | +6.3 | +0.32 | −0.32 | 1, 1 |
-| ss_cold | 0 | −144.3 | −121.6 | −0.22 | −0.57 | 2, 2 |
-| ss_cold | 15 | +1.4 | +2.0 | −0.33 | −0.10 | 3, 3 |
-| ss_cold | 31 | +58.6 | +55.3 | −0.17 | −0.70 | 1, 1 |
-| ff_hot | 0 | +113.7 | +113.1 | +0.77 | −0.10 | 2, 2 |
-| ff_hot | 15 | +2.6 | −2.8 | −0.15 | −0.00 | 3, 1 |
-| ff_hot | 31 | −85.8 | −84.3 | +0.11 | −0.27 | 2, 2 |
+| tt | 0 | −5.5 | −9.3 | +0.32 | −0.22 | 1, 1 |
+| tt | 15 | +3.5 | −2.5 | −0.04 | −0.04 | 1, 1 |
+| tt | 31 | −4.0 | −0.2 | −0.40 | −0.46 | 1, 3 |
+| ss_cold | 0 | −59.4 | −82.7 | −0.12 | +0.35 | 7, 7 |
+| ss_cold | 15 | −0.3 | −5.7 | −0.07 | −0.14 | 9, 7 |
+| ss_cold | 31 | +46.8 | +46.0 | +0.07 | −0.27 | 3, 3 |
+| ff_hot | 0 | +10.1 | +9.9 | +0.32 | +0.44 | 1, 1 |
+| ff_hot | 15 | −3.3 | +1.8 | −0.02 | −0.03 | 3, 5 |
+| ff_hot | 31 | not measured | not measured | +0.73 | +0.10 | |
 
-The kick that a decision leaves at the next one is below 1 uV everywhere. The buffers recover from the 9 to 44 mV kick of each edge (kickback table above) well within a clock period, so the decisions of a trim do not disturb each other.
+The bench also prints each output's largest excursion after the rising edge and after the falling edge of cmp_clk, against its value 0.1 us before the rising edge, and its value 1 us before the next rising edge. The table gives the range over the three codes and both swap states.
 
-At code 15, where both DACs are in the same state, the trip point is within 3 uV of zero at every corner and nearly the same in both swap states. At tt it stays within 7 uV at all three codes. At codes 0 and 31 at ss_cold and ff_hot it moves by 55 to 145 uV, by about the same amount in both swap states, so swap averaging would not remove it. Part of this is an error of the simulation. Copies of the deck with tighter tolerances, which are not in the repository, read these trip points with swap low. They ran on the circuits before the buffer's last revision, whose figures at reltol 1e-4 were −127, +51 and +111 uV where the table above reads −144, +59 and −86 uV.
+| Corner | out_a after rise, fall (mV) | out_b after rise, fall (mV) | Left 1 us before the next rise (uV) |
+|---|---|---|---|
+| tt | +18.9 to +20.4, −19.9 to −21.0 | +19.2 to +20.0, −19.9 to −20.8 | within 0.5 |
+| ss_cold | +7.6 to +8.6, −7.5 to −8.6 | +7.8 to +8.4, −7.7 to −8.3 | within 0.6 |
+| ff_hot | +37.8 to +39.1, −38.2 to −39.4 | +37.9 to +39.0, −38.2 to −39.4 | within 1.6 |
+
+The kick that a decision leaves at the next one is below 1 uV everywhere, and each output is back within 1.6 uV of its value 1 us before the next decision. The two outputs kick alike, within 0.5 mV of each other, so the kick is common mode.
+
+At code 15, where both DACs are in the same state, the trip point is within 6 uV of zero at every corner. At tt it stays within 10 uV at all three codes. At ss_cold it moves by 47 to 83 uV at codes 0 and 31, by about the same amount in both swap states, and the fine scan there flips 3 to 9 times, which marks decisions within the simulation's resolution of about 0.1 mV at reltol 1e-4. Earlier runs of this bench with tighter tolerances (below) showed most of such shifts at ff_hot to be the simulation's.
+
+At ff_hot and code 31 the transients of both swap states stop with a timestep too small during the fine scan, at 2.05 ms (decision 20). A copy of the bench with the fine scan shifted by 1 uV stopped at 2.35 ms and 2.05 ms instead. Each stop falls on a decision taken within a few microvolts of the trip point, where the latch resolves slowly, and ngspice names a bias node (iref, vbp or vbd) as the one it could not converge. The trip point at ff_hot and code 31 is therefore not measured, and the bench's run at ff_hot fails. The trim benches at ff_hot, whose decisions do not dwell at a trip point, ran through on all 10 mismatch samples.
+
+An earlier version of this bench, before the follower and with the schematic core, checked the simulation's share of the trip point at codes 0 and 31.
 
 | Corner, code | reltol 1e-4 (uV) | reltol 1e-5 (uV) | reltol 1e-5, trtol 1 (uV) |
 |---|---|---|---|
@@ -197,6 +209,4 @@ At code 15, where both DACs are in the same state, the trip point is within 3 uV
 | ss_cold, 31 | +51.2 | +53.5 | +53.0 |
 | ff_hot, 31 | +111.3 | +1.3 | not run |
 
-At ff_hot the offset at code 31 is the simulation's, and at the house reltol of 1e-4 the bench resolves the trip point to about 0.1 mV there and at ss_cold, against 10 uV at tt. ff_hot at code 0 was not rerun. At ss_cold about −68 uV at code 0 and +53 uV at code 31 remain at both tighter settings. They have opposite signs on either side of code 15, where DAC A matches DAC B, so DAC A's steering state is the likely source, but we have not confirmed it. Both are below 5% of an LSB and appear only at the ends of the code range, far from the codes where a trim ends. A limit on the bench's figures has to allow for the 0.1 mV of the simulation, or the bench has to run at reltol = 1e-5, which took up to twice the CPU time.
-
-The earlier version gave −7.7 and −4.2 mV at tt. Run again at tt, five of its six transients stopped with a timestep too small at a clock edge, and each measurement after a stopped transient failed or kept the value of the run before. Its sweep also ran through the pixel's transient response. The figures above replace its figures.
+The earlier version that moved the pixel's photocurrent gave −7.7 and −4.2 mV at tt, and five of its six transients stopped with a timestep too small at a clock edge. The figures above replace its figures.

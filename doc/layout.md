@@ -2,40 +2,44 @@
 
 The matched core (both photoreceptors and both buffers) is drawn by the Python scripts in
 layout/ with klayout.db and the PDK's PCells. `make layout` writes build/gds/core.gds, and
-`make layout-plot` renders it to doc/core_layout.png. The core measures 306 x 422 um. Almost
-all of it is the capacitor array of the two adaptive dividers, with the transistors in one row
-below it.
+`make layout-plot` renders it to doc/core_layout.png. The core measures 354 x 438 um. Almost
+all of it is the capacitor array of the two adaptive dividers, with the transistors and the two
+compensation capacitors in one row below it.
 
 ![Core layout](core_layout.png)
 
 | Script | Cell | Size, um | Contents |
 |---|---|---|---|
-| layout/capacitors.py | capacitors | 290 x 359 | C_c and C_g units of both pixels, dummy ring, fb and output wiring |
+| layout/capacitors.py | capacitors | 338 x 359 | C_c and C_g units of both pixels, dummy ring, fb and output wiring |
 | layout/amplifiers.py | amplifiers | 45.5 x 39 | the transistors of both photoreceptors |
+| layout/compensation.py | compensation | 56 x 51 | one pixel's C_comp, a 50 x 50 um MIM from amp to vss, placed twice |
 | layout/buffer.py | buffer | 32 x 30 | one buffer with its 1 pF load, placed twice |
-| layout/core.py | core | 306 x 422 | the cells above, the routing channel and the ports |
+| layout/core.py | core | 354 x 438 | the cells above, the routing channel and the ports |
 | layout/kit.py | | | layers, PCells, vias, ties and pins shared by the scripts |
 
 ## Floorplan
 
 The capacitor array sits on top. Below it a routing channel runs across the core, with one
 Metal4 track per net and Metal3 jogs down to the pins on the top edges of the transistor cells.
-The amplifiers sit in the middle of the row, under the centre of the array, with buffer A to
-their left and buffer B, mirrored, to their right. Pixel A's nets and the shared nets leave the
+The amplifiers sit in the middle of the row, under the centre of the array. C_comp of pixel A
+sits to their left and C_comp of pixel B, mirrored, to their right, so that both amp routes are
+25 um long, and the buffers sit outside them, A on the left and B, mirrored, on the right. Pixel A's nets and the shared nets leave the
 core on its left edge and pixel B's nets on its right edge, each as a labelled Metal4 pin. A
-pixel A net and its pixel B twin share one track, so both see the same wiring. The pd and src
+pixel A net and its pixel B twin share one track, so both see the same wiring. The two drain
+supplies vfd_a and vfd_b are the exception. Each runs on a track of its own across the core,
+since their pins in the amplifier cell lie only 1.2 um apart. The pd and src
 tracks run at the bottom of the channel, below the supply tracks, because the amplifier's gain
 multiplies any coupling between pd and a pixel output (Design failures, "Photodiode tracks
 beside the pixel outputs").
 
 ## Capacitor array
 
-Each pixel has 30 units of C_c and 240 of C_g, all 10 x 10 um cap_cmim units at a 12 um
-pitch. The array has 20 columns of 27 units, and the columns belong to the pixels in the order
-A B B A, repeated five times, so that both pixels have their centroid at the array's centre.
+Each pixel has 36 units of C_c and 288 of C_g, all 10 x 10 um cap_cmim units at a 12 um
+pitch. The array has 24 columns of 27 units, and the columns belong to the pixels in the order
+A B B A, repeated six times, so that both pixels have their centroid at the array's centre.
 In every column the three middle rows (12 to 14) are C_c and the other 24 rows are C_g. Within
 each pixel the C_c and C_g units therefore share one centroid as well, which holds the divider
-ratio A_C against a gradient in either direction. A ring of 98 dummy units surrounds the array,
+ratio A_C against a gradient in either direction. A ring of 106 dummy units surrounds the array,
 with both plates on vss. LVS drops them as shorted devices.
 
 The bottom plates (Metal5) are fb. Neighbouring columns of one pixel share a plate, so a plate
@@ -55,7 +59,12 @@ that both pixels share one centroid along x, and the element bias stacks outside
 of p ties. The middle band holds one vdd well across the centre with the elements and the loads
 as mirrored pairs beside the centre line, then the injector followers in one fd well per pixel
 and the five replica fingers in one well per pixel on its output net. The top band holds the two
-Mfb devices side by side at the centre, with the injectors beside them.
+Mfb devices side by side at the centre, each with its own drain contact to its vfd, with the
+injectors beside them. Beyond the injectors each pixel's follower sink and level-shifting
+follower lie along the band as one series chain from vss to vdd, two 1 x 10 um sink devices
+and then two 0.2 x 10 um follower devices, mirrored between the pixels. Their gates are joined
+by poly bridges, with vbf contacted between the sinks and amp above the top follower. The
+sizes are constants at the top of layout/amplifiers.py and layout/compensation.py.
 
 Only the element's fb-side contact pad touches fb, 0.10 um2 of diffusion with 1.34 um of
 perimeter in each pixel (extracted netlist). The gates of Mfb and the injector reach fb through
@@ -86,24 +95,10 @@ of three. LVS must fail on it.
 
 ## Results
 
-Under .ci/run on commit c97fb3d, `signoff run signoff/core.toml` passed DRC, LVS and
-extraction and met core_step, and `signoff run signoff/rodeye_pair.toml` simulated the
-extracted core in every bench. The core measures 129,071 um2 with 2,451 fF of extracted wiring
-capacitance, most of it between the array's bottom plates and the substrate (about 1 pF on
-each fb, beside 36 pF of C_g). The table compares the extracted core with the schematic core
-and its estimated wire loads (.ci/run on commit 5af4d9e).
-
-| Row | Schematic, tt / ss_cold / ff_hot | Extracted, tt / ss_cold / ff_hot |
-|---|---|---|
-| phase, deg | 44.75 / 44.72 / 44.79 | 45.17 / 45.12 / 45.16 |
-| step, mV | 24.5 / 22.5 / 21.2 | 24.7 / 22.7 / 22.0 |
-| bandwidth at 100 pA, Hz | 1551 / 1499 / 1538 | 1457 / 1417 / 1470 |
-| adaptation at 70 C, Hz | 0.181 / 0.108 / 0.311 | 0.169 / 0.104 / 0.278 |
-| receptor margin at 100 pA, deg | 59.4 / 60.0 / open | 60.8 / 61.2 / open |
-| buffer margin, deg | 82.3 / 83.0 / open | 82.3 / 83.0 / open |
-
-The extracted netlist of that run holds 185 fF of wiring on each pixel output: 56 fF to vss,
-49 fF to its own fb, which adds about 1% to C_c, and 46 fF to the other pixel's output, since
-each output line crosses the other pixel's C_c strips. pd carries 22 fF. With the extracted
-core the bandwidth is 4 to 6% lower and the phase about 0.4 deg larger than with the schematic.
-
+`signoff run signoff/core.toml --only drc,lvs,pex` on commit 6ca2795 finds no DRC error,
+matches LVS and extracts 2,968 fF of wiring capacitance. The core measures 155,120 um2. Most of the wiring is between the array's bottom
+plates and the substrate (about 1.25 pF on each fb, beside 43 pF of C_g). Each pixel output
+carries 209 to 212 fF, of which about 60 fF is to vss, 58 to 60 fF to its own fb and 55 fF to
+the other pixel's output, since each output line crosses the other pixel's C_c strips. Each amp
+net carries 26.5 fF beside its 3.75 pF C_comp, and pd 25 fF. The README gives the rows of the
+last CI run on the extracted core.

@@ -73,9 +73,9 @@ A bench can load another file later through the task `load_parameters(path)`. Bo
 
 ## Logic bench
 
-benches/logic/logic_bench.sv puts rtl/trim_ctrl.sv, unchanged and with VOTES = 7, on top of the model and runs it at 10 kHz. Each case loads its parameter file from tests/cases/, sets the photocurrents (1 nA on both unless the table says otherwise) and runs one or more trims. The case files carry the typical corner's figures and differ only in the offsets of the buffers and the comparator, which place the ideal code x0 across the span.
+benches/logic/logic_bench.sv puts rtl/trim_ctrl.sv, unchanged and with VOTES = 5, on top of the model and runs it at 10 kHz. Each case loads its parameter file from tests/cases/, sets the photocurrents (1 nA on both unless the table says otherwise) and runs one or more trims. The case files carry the typical corner's figures and differ only in the offsets of the buffers and the comparator, which place the ideal code x0 across the span.
 
-For every trim the bench computes x0 from the parameters and the search results that a noiseless comparator gives. It then checks that trim is 16 with swap, half, done and fault low once the start edge has been seen, that done rises after 3 + 2^wait_exp + 80 clocks with 70 comparator decisions, that fault is set exactly when a search ends at code 0 or 31, and that the code lies within 0.5 LSB of x0 (1 LSB with a comparator offset), clamped to the span. It also checks that trim equals code, that swap and half are low, and that cmp_clk stays still and done stays high afterwards. The special cases add the checks in the last column.
+For every trim the bench computes x0 from the parameters and the search results that a noiseless comparator gives. It then checks that trim is 16 with swap, half, done and fault low once the start edge has been seen, that done rises after 3 + 2^wait_exp + 60 clocks with 50 comparator decisions, that fault is set exactly when a search ends at code 0 or 31, and that the code lies within 0.5 LSB of x0 (1 LSB with a comparator offset), clamped to the span. It also checks that trim equals code, that swap and half are low, and that cmp_clk stays still and done stays high afterwards. The special cases add the checks in the last column.
 
 The figures come from `make logic-bench` (mk/model.mk, which runs `sh benches/logic/run.sh build/logic_bench bench`). The bench prints one line per case and ends with the figure logic.failures, the number of failed checks. It read 0 in 23 s of CPU, of which the cases other than the production wait take about 0.1 s.
 
@@ -91,15 +91,15 @@ The figures come from `make logic-bench` (mk/model.mk, which runs `sh benches/lo
 | comparator_plus | logic_comparator_plus, +3 mV | 12.54 | 12 | 0 | | pass |
 | comparator_minus | logic_comparator_minus, −3 mV | 18.58 | 19 | 0 | | pass |
 | light_mismatch | logic_nominal, pixel A at 1.1 nA | 11.46 | 11 | 0 | | pass |
-| start_held | logic_nominal | 13.77 | 14 | 0 | no second trim in 182 clocks with start high, a new trim once start has gone low and risen | pass |
+| start_held | logic_nominal | 13.77 | 14 | 0 | no second trim in 142 clocks with start high, a new trim once start has gone low and risen | pass |
 | start_through_reset | logic_nominal | 13.77 | 14 | 0 | no trim with start held high through reset, a trim once start has gone low | pass |
 | start_during_trim | logic_nominal | 13.77 | 14 | 0 | a start edge in search 2 restarts the trim | pass |
 | reset_during_trim | logic_nominal | 13.77 | 14 | 0 | rst_n falling in search 2 while cmp_clk is high sets every output to 0 at once, no trim follows until a start | pass |
 | fuse_after_trim | logic_nominal | 13.77 | 14 | 0 | trim follows fuse_code at once, out_a − out_b follows the DAC law at code 27, start is ignored, code, done and fault keep their values | pass |
 | fuse_during_trim | logic_nominal | 13.77 | 14 | 0 | use_fuse in search 2 sets trim to fuse_code, swap and half fall by the third clock edge, cmp_clk stops, done and fault stay low | pass |
-| production_wait | logic_nominal, wait_exp = 21 | 13.77 | 14 | 0 | done after 2,097,235 clocks | pass |
+| production_wait | logic_nominal, wait_exp = 23 | 13.77 | 14 | 0 | done after 8,388,671 clocks | pass |
 
-All trims except production_wait use wait_exp = 3. The production wait runs the whole 2^21 clocks (210 s of simulated time) at 10 kHz, so that the counter is checked as built rather than shortened, and it costs only the controller's clock edges because the model sleeps. A comparator offset of ±3 mV (1.91 LSB) alone would move a single search by one or two codes. With a noiseless comparator the searches should end at 10 and 14 (+3 mV) and at 20 and 17 (−3 mV), and the bench checks their rounded means, 12 and 19, which lie 0.54 and 0.42 LSB from x0.
+All trims except production_wait use wait_exp = 3. The production wait runs the whole 2^23 clocks (839 s of simulated time) at 10 kHz, so that the counter is checked as built rather than shortened, and it costs only the controller's clock edges because the model sleeps. A comparator offset of ±3 mV (1.91 LSB) alone would move a single search by one or two codes. With a noiseless comparator the searches should end at 10 and 14 (+3 mV) and at 20 and 17 (−3 mV), and the bench checks their rounded means, 12 and 19, which lie 0.54 and 0.42 LSB from x0.
 
 The planted fault tests/faults/logic_uninverted.patch leaves search 2's decision uninverted. Applied with `patch -p1` to a copy of the repository, it makes search 2 run to a rail in every trim, and logic.failures read 32, with every case failing on its code and, where x0 is inside the span, on fault.
 

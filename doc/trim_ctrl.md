@@ -23,7 +23,7 @@ The trim controller (rtl/trim_ctrl.sv) trims the offset between out_a and out_b 
 
 | Parameter | Default | Function |
 |---|---|---|
-| VOTES | 7 | comparator decisions per bit, odd, chosen from the noise below |
+| VOTES | 5 | comparator decisions per bit, odd, chosen from the noise below |
 | HIGH_MEANS_CLEAR | 1 | cmp_out = 1 with swap low means the code is too high |
 
 After reset every output is 0, trim included.
@@ -67,32 +67,32 @@ We count clocks from the first rising clk edge after start rises.
 | two searches of 5 bits | 10 (VOTES + 1) |
 | total | 3 + 2^wait_exp + 10 (VOTES + 1) |
 
-At VOTES = 7 and wait_exp = 3 done rises 91 clocks (9.1 ms) after start, with 70 cmp_clk pulses. The trim bench at tt reads done 9.35 ms into the run, 9.05 ms after its start pulse.
+At VOTES = 5 and wait_exp = 3 done rises 71 clocks (7.1 ms) after start, with 50 cmp_clk pulses. The trim bench at tt reads done 7.35 ms into the run, 7.05 ms after its start pulse, and the trim benches end at 8 ms.
 
 ## Production wait
 
-The adaptive nodes take tens of seconds to settle after power-up, and a trim started earlier would null an offset that is still moving. The power-up run (`make powerup`, benches/powerup.sp) ramps vdd in 1 ms at 27 C with 1 nA on both pixels and the pins idle, and runs 240 s. Each pixel output sits near 1 V for about 5 s while the element charges fb, then falls to its level with a time constant of about 2.3 s.
+The adaptive nodes take minutes to settle after power-up, and a trim started earlier would null an offset that is still moving. The power-up run (`make powerup`, benches/powerup.sp) ramps vdd in 1 ms at 27 C with 1 nA on both pixels and the pins idle, and runs 600 s. At zero supply the operating point already has the photocurrent flowing, which leaves fb about 0.36 V below vss. Each pixel output then waits high while the element's saturated branch charges fb, about 4 mV/s at ss, and falls to its level once the loop takes over.
 
 | Run | Corner | Output within 0.2 mV of its final value after |
 |---|---|---|
-| `make powerup` | tt, 1.2 V, 27 C | 26.7 s |
-| `signoff sim signoff/rodeye_pair.toml powerup --corner ss_cold --samples 0 --at temp=27` | ss, 1.14 V, 27 C | 93.9 s |
+| `make powerup` | tt, 1.2 V, 27 C | 52.8 s |
+| `signoff sim signoff/rodeye_pair.toml powerup --corner ss_cold --samples 0 --at temp=27` | ss, 1.14 V, 27 C | 253 s |
 
-Without mismatch the two outputs move together, so the difference settles within 0.2 ms and tells nothing. We therefore size the wait from each output. The production value is wait_exp = 21, which gives 2^21 clocks or 210 s at 10 kHz, 2.2 times the ss figure, to cover the spread of the leakage that charges fb and the supply range. ff at 27 C and mismatch samples were not run. The trim benches start from the operating point and keep wait_exp = 3.
+Both runs simulate the extracted core. Without mismatch the two outputs move together, so their difference settles sooner (203 s at ss) and tells less. We therefore size the wait from each output. The production value is wait_exp = 23, which gives 2^23 clocks or 839 s at 10 kHz, 3.3 times the ss figure. 2^22 clocks would give only 1.7 times, and the charging current follows the element's spread and the supply. ff at 27 C and mismatch samples were not run. The trim benches start from the operating point and keep wait_exp = 3. The wait is long because fb charges through the element alone. A switch that presets fb would shorten it, at the cost of a device and its leakage on fb.
 
 ## Number of votes
 
-The noise bench (benches/noise.sp) runs .noise on out_a − out_b at the comparator input with 1 nA on both pixels and each photodiode's shot noise of 2qI added, since the bench's current source is silent. It also prints the LSB of the 15 to 16 step, the smallest step near the balance point. We split the noise at 60 Hz. The part above changes from one decision to the next and is averaged by the votes. The part below stays nearly constant over the 9 ms of a trim, so it shifts every decision of both searches alike.
+The noise bench (benches/noise.sp) runs .noise on out_a − out_b at the comparator input with 1 nA on both pixels and each photodiode's shot noise of 2qI added, since the bench's current source is silent. It also prints the LSB of the 15 to 16 step, the smallest step near the balance point. We split the noise at 60 Hz. The part above changes from one decision to the next and is averaged by the votes. The part below stays nearly constant over the 7 ms of a trim, so it shifts every decision of both searches alike.
 
 | Corner | LSB (mV) | Noise, 0.01 Hz to 10 MHz (mV rms) | Below 60 Hz (mV rms) | Above 60 Hz (mV rms) | Votes needed |
 |---|---|---|---|---|---|
-| tt | 1.50 | 1.30 | 0.69 | 1.10 | 6.8 |
-| ss_cold | 1.60 | 1.22 | 0.69 | 1.01 | 5.0 |
-| ff_hot | 1.83 | 0.95 | 0.37 | 0.87 | 2.9 |
+| tt | 1.49 | 1.29 | 0.98 | 0.84 | 3.96 |
+| ss_cold | 1.38 | 1.19 | 0.93 | 0.75 | 3.69 |
+| ff_hot | 2.00 | 1.24 | 0.87 | 0.89 | 2.50 |
 
-Near the balance point a majority of N decisions, each with Gaussian noise of sigma σ, decides like one decision with σ √(π/2N). The rounded mean of the two searches divides that by √2. For the fast noise to move the code by less than a quarter LSB at one sigma, N must be at least 4π (σ/LSB)². tt needs 6.8, so VOTES is 7, which gives 0.25 LSB there. The figures come from `signoff sim signoff/rodeye_pair.toml noise --corner C --samples 0` on the schematic at each corner.
+Near the balance point a majority of N decisions, each with Gaussian noise of sigma σ, decides like one decision with σ √(π/2N). The rounded mean of the two searches divides that by √2. For the fast noise to move the code by less than a quarter LSB at one sigma, N must be at least 4π (σ/LSB)². tt needs 3.96, so VOTES is 5, which gives 0.22 LSB there. The figures come from `signoff sim signoff/rodeye_pair.toml noise --corner C --samples 0` on the extracted core at each corner, after the follower went in. Before it, tt needed 6.8 votes and VOTES was 7.
 
-The part below 60 Hz is 0.69 mV rms (0.46 LSB) at tt and no number of votes reduces it, because the trim stores the noise of its own moment in the code. It is the largest noise term of the trimmed offset. Its main sources at tt are the flicker noise of the two receptor loads (0.51 mV each over the whole band) and of Mn and Mfb, with the channel shot noise of Mfb (0.35 mV each). The comparator's own noise is not in the .noise run, because the clocked latch has no small-signal operating point. The votes also set the CPU time of every whole-circuit trim. `make trim` took 208 s of CPU at tt on the present machine with the second-cut circuits and gear integration, against 378 s for the first cut with 15 votes and one instance per DAC unit. The README gives the present figure.
+The part below 60 Hz is 0.98 mV rms (0.66 LSB) at tt and no number of votes reduces it, because the trim stores the noise of its own moment in the code. It is the largest noise term of the trimmed offset. The comparator's own noise is not in the .noise run, because the clocked latch has no small-signal operating point. The votes also set the CPU time of every whole-circuit trim, which the section on run time gives.
 
 ### Trim under shot noise
 
@@ -100,16 +100,18 @@ The trim_noise bench (benches/trim_noise.sp) runs the same whole-circuit trim at
 
 ## Run time of a trim
 
-A whole-circuit trim at tt with the extracted core took 141 and 152 s of CPU in two runs of `signoff sim signoff/rodeye_pair.toml trim --corner tt --samples 0` on commit 501a37d with nothing else running, and 174 s on commit c97fb3d, against the aim of 100 s. We profiled one run with `rusage all` in a copy of the trim deck from `signoff sim signoff/rodeye_pair.toml trim --corner tt --samples 0` on commit 4e1fb06. It took 14,906 accepted and 3,257 rejected time points, 64,135 Newton iterations and 183 s of transient analysis, of which 158 s went to loading the matrix, that is to evaluating the PSP models of about 220 devices. A clock period without a comparator decision takes about 38 time points and one with a decision about 175, most of them in the 100 ns after each clock edge, where the kit buffer, the StrongARM stage and the latch switch. The time therefore follows the number of decisions and the number of devices, and the matrix solve is only 7% of it.
+A whole-circuit trim at tt with the extracted core took 105 s of CPU in one run of `signoff sim signoff/rodeye_pair.toml trim --corner tt --samples 0` on commit 6ca2795, with one other single-threaded simulation on the machine, and 150 s in an earlier run beside four other jobs. The same command took 141 and 152 s on commit 501a37d with nothing else running, before the follower. The trim now takes 11,315 time points against 14,906 then. The follower and its sink added four devices and one MIM capacitor a pixel, the bias cell 15 devices, and the larger divider 108 capacitor units. Two votes fewer (VOTES = 5, from the noise bench) and the shorter run (8 ms instead of 10 ms, since done now rises at 7.35 ms) pay for them. The aim of 100 s is still missed by a few percent, so it stays on the open list.
 
-| Attempt | Time points | CPU (s) | Kept |
+We profiled one run with `rusage all` before the follower, in a copy of the trim deck on commit 4e1fb06. It took 14,906 accepted and 3,257 rejected time points, 64,135 Newton iterations and 183 s of transient analysis, of which 158 s went to loading the matrix, that is to evaluating the PSP models of about 220 devices. A clock period without a comparator decision takes about 38 time points and one with a decision about 175, most of them in the 100 ns after each clock edge, where the kit buffer, the StrongARM stage and the latch switch. The time therefore follows the number of decisions and the number of devices, and the matrix solve is only 7% of it.
+
+| Attempt, before the follower | Time points | CPU (s) | Kept |
 |---|---|---|---|
 | the run above | 14,906 | 184 | yes |
 | the 638 capacitor units of the extracted core merged into one instance for each pair of nets | 14,903 | 181 | no, no gain |
 | truncation tolerance twice ngspice's default (xtrtol = 14) | 12,440 | 169 | no |
 | truncation tolerance four times the default (xtrtol = 30) | 10,257 | 149 | no |
 
-Both looser truncation tolerances left the code at 15 and moved the residual by less than 0.4 uV, but they give up accuracy on every clocked bench for a gain that still misses the aim, so we kept the default. The attempts ran two at a time on the same machine, so their CPU times carry a few percent of load. The earlier savings (7 votes instead of 15, one instance for each DAC bit, short logic edges, gear with a 50 us step limit) are in the section on the number of votes and in doc/design_failures.rst. Fewer votes would cut the time in proportion, but tt needs 7 for the noise.
+Both looser truncation tolerances left the code at 15 and moved the residual by less than 0.4 uV, but they give up accuracy on every clocked bench, so we kept the default. The attempts ran two at a time on the same machine, so their CPU times carry a few percent of load. The earlier savings (7 votes instead of 15, one instance for each DAC bit, short logic edges, gear with a 50 us step limit) are in doc/design_failures.rst.
 
 ## Co-simulation
 
