@@ -46,7 +46,7 @@ set mid16 = "$&offset"
 let lsb = $mid16 - $mid15
 set lsb_text = "$&lsb"
 
-* Whole band, then the part below 60 Hz, which stays nearly constant over a 9 ms trim
+* Whole band, then the part below 60 Hz, which stays nearly constant over a 7 ms trim
 * and so is not averaged by the votes
 noise v(out_a, out_b) vshot_a dec 20 0.01 10meg
 let total = 1000 * onoise_total
