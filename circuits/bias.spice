@@ -19,9 +19,9 @@ xn1b n1m ir0 vss vss sg13_lv_nmos w=0.15u l=10u m=11
 xpbp vbp vbp vdd vdd sg13_lv_pmos w=1u l=4u
 
 * DAC unit bias, one reference unit through four unit-sized diodes, so each DAC unit carries
-* 0.63 nA and the span at ss_cold clears 16 mV with margin. The cascode keeps the DAC's current
-* in a fixed ratio to the loads' over temperature, since a plain copy ran 9.5% higher against
-* them at 70 C than at 27 C at ff and added to the trimmed offset's drift.
+* 0.63 nA and the span at ss_cold clears 16 mV with margin. The cascode holds the copy's drain
+* at the reference diode's voltage as for the load copy, so the DAC's current keeps its ratio to
+* the loads' over temperature and supply.
 xn2c1 vbd iref n2c vss sg13_lv_nmos w=0.15u l=10u
 xn2c2 n2c iref n2 vss sg13_lv_nmos w=0.15u l=10u
 xn2a n2 ir0 n2m vss sg13_lv_nmos w=0.15u l=10u

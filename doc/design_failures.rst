@@ -191,8 +191,8 @@ first doubled vfd's source (xpfd with m=2). The leak bench with both pixels read
 −7.0 and −4.2 fA at ss_cold, because most of Mfb's gate current at that light is tunnelling
 into its channel, which does not follow vfd. That change was not kept then. Each pixel now has
 its own drain supply (Shared vfd under a bright neighbour, below), which under uniform light
-is the same as the doubled source. The leak bench now reads −1.06 fA at tt and 0 C and −6.26
-and −4.94 fA at ss_cold at 10 nA, and every other case flows into fb.
+is the same as the doubled source. The leak bench on commit f2c64d6 reads −1.0 fA at tt and 0 C and −6.1
+and −4.8 fA at ss_cold at 10 nA, and every other case flows into fb.
 
 Photodiode tracks beside the pixel outputs
 ------------------------------------------
@@ -288,7 +288,7 @@ With the loads at 27.5 nA instead of up to 40 nA, pd fell about 11 mV at ff, 70 
 single 0.15 x 10 um follower Mn's drain sat at 215 mV at 1.32 V and 100 pA, against 240 mV
 (scratch levels deck on the schematic). Fix: the follower is two 0.2 x 10 um devices in series,
 which lifts amp by about 45 mV there and leaves the load 113 mV at ss, 0 C, 1.14 V and 3 nA
-(schematic) and 103.5 mV on the extracted core (levels bench, ss_cold).
+(schematic) and 104 mV on the extracted core (levels bench, ss_cold, commit f2c64d6).
 
 A weaker Mfb to lift the pixel output
 -------------------------------------
@@ -304,12 +304,12 @@ Buffer error at ff_hot in dim light
 
 This one is still open, as the row buffer_follow. At ff, 70 C the pixel output sits at 48 mV
 at 30 pA and 85 mV at 100 pA (levels bench on the extracted core), where the buffer's nMOS
-mirror cannot stay in saturation, and out_a errs by 14.9 mV at 30 pA. The follower made it
+mirror cannot stay in saturation, and out_a errs by 14.5 mV at 30 pA (commit f2c64d6). The follower made it
 worse, because Mn's stack now saturates and pd falls, and the repaired bias lowered pd further.
 A mirror with 2 x 1 um upper devices in place of 10 x 1 um (scratch levels deck) still erred
 by 12.8 mV at 30 pA, and its error at ss, 0 C and 3 nA grew from 0.57 to 1.92 mV, so it was not
 kept. Lifting the output by the 100 mV that the buffer needs there would take the load's
-headroom at ss, 0 C and 3 nA, which is 103.5 mV.
+headroom at ss, 0 C and 3 nA, which is 104 mV.
 
 DAC span after the reference change
 -----------------------------------
@@ -319,7 +319,21 @@ drain near vdd, no longer ran high. The dac bench at ss_cold read −17.0 and +1
 1 mV over the specification's 16 mV, and 1.14 mV of LSB (schematic). Fix: the DAC unit
 diodes are four instead of five, so each unit carries about 0.63 nA, and the element replica
 sink takes four diode copies to keep its 0.6 nA. The dac bench at ss_cold then read −21.6 and
-+23.1 mV (schematic).
++23.1 mV (schematic). That copy still had no cascode, so by a reviewer's cell its current rose
+about 9.5% against the loads' from 27 to 70 C at ff. The copy now has a cascode like the load
+copy's, and the dac bench on the extracted core reads −20.6 and +22.1 mV at ss_cold and an LSB
+of 1.85 mV at ff_hot (commit f2c64d6).
+
+Trimmed offset drift on one sample
+----------------------------------
+
+This one is still open, as the stretch row trim_drift. Under .ci/run on commit 67adfd1 one of
+its 10 samples held 3.09 mV at 0 or 70 C, against 3 mV. With the DAC bias cascoded, the drift
+bench at tt (commit f2c64d6) reads 0.55 to 3.22 mV, and sample 1 holds 0.52, 0.04 and
+−3.22 mV at 0, 27 and 70 C with code 13. Its correction from the mid code is only about 3.6 mV,
+so most of its 3.3 mV of drift from 27 to 70 C is the pixels' own offset moving with
+temperature, not the DAC. The extracted netlist's new device order also gives the 10 samples
+other draws than before the follower, when the row read 0.32 to 1.31 mV.
 
 Shared vfd under a bright neighbour
 -----------------------------------
@@ -338,8 +352,8 @@ Power-up with the larger divider
 After power-up fb starts about 0.36 V below vss, where the operating point at zero supply puts
 it with the photocurrent already flowing, and it charges through the element's saturated
 branch. With 324 units on fb and the replica at its design current, the outputs settle to
-0.2 mV in 52.8 s at tt and 253 s at ss, 1.14 V, 27 C (power-up bench on the extracted core, 600 s
-runs), against 26.7 and 93.9 s before. The production wait therefore rose to wait_exp = 23
+0.2 mV in 53.4 s at tt and 256 s at ss, 1.14 V, 27 C (power-up bench on the extracted core, 600 s
+runs, commit f2c64d6), against 26.7 and 93.9 s before. The production wait therefore rose to wait_exp = 23
 (doc/trim_ctrl.md).
 
 Model fit with the follower

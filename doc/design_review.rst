@@ -5,8 +5,9 @@ The plan was reviewed before design work, and a second review of the plan added 
 After the first cut the plan's adaptive node was revised and reviewed again (findings 11 to
 13), and our own second-cut node was given to a fresh reviewer with only the specification
 and its description (cases A to E). When the receptor loop was still open at ff_hot, the plan
-gained a level-shifting follower (findings 14 to 16), and a fresh reviewer read that revision
-with only the specification (cases F and G). Each table gives the failing case, its severity,
+gained a level-shifting follower (findings 14 to 16), a fresh reviewer read that revision
+with only the specification (cases F and G), and another read the design as built (cases H
+to K). Each table gives the failing case, its severity,
 what we did about it and the test or run that covers it. Figures name the run that made them
 and say whether it simulated the schematic or the extracted core.
 
@@ -251,7 +252,7 @@ Findings on the amplifier's headroom revision
        by about 8%.
      - low
      - C_comp is one MIM device a pixel (case F). The noise bench on the extracted core needs
-       3.96 votes at tt, 3.69 at ss_cold and 2.50 at ff_hot, so VOTES fell from 7 to 5 and
+       4.29 votes at tt, 3.62 at ss_cold and 3.36 at ff_hot, so VOTES fell from 7 to 5 and
        the trim benches end at 8 ms instead of 10 ms. RESULT_16
      - CPU time of one trim at tt and of the whole CI, in the README
 
@@ -291,3 +292,60 @@ revision with single-device runs on the kit. Its figures are its own, and ours n
        ran 16% high (scratch levels run). The reference and the load copy are now units of
        two 0.15 x 10 um devices in series, under a cascode of the same units. RESULT_G
      - bias_accuracy row (bias bench at 1.14 and 1.32 V at every corner); quiescent row
+
+Review of the design as built
+-----------------------------
+
+Once the follower, the bias repair and the split drain supplies were in, a second fresh
+reviewer read a short description of the design as built, with only the specification. It
+worked the cases with small cells of the kit, in which the element was a short and out equal
+to fb, and by hand. Its figures are its own, and ours name our runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run
+   * - H
+     - At ss, 0 C and 1.14 V the pixel load runs short of headroom above 1 nA (94 mV at 3 nA
+       and 62 mV at 10 nA in its cell), so the amplifier's gain and the loop gain fall, to
+       about 3 at 1 nA by its estimate, and the step at ss_cold nears 15 mV.
+     - high
+     - No change. In our pixel out sits below fb at that light, and the extracted core keeps
+       the load 103.5 mV at 3 nA (levels bench). RESULT_H Above 3 nA at ss, 0 C the load's
+       window closes, as the plan expected, and the levels bench records it.
+     - load_headroom, receptor_gain and receptor_margin rows at ss_cold; step and phase rows
+   * - I
+     - The production wait of 2^23 clocks (839 s) costs that much tester time on every die,
+       and it cannot be simulated in ngspice with the logic acting.
+     - medium
+     - The wait is a pin (wait_exp), so the whole-circuit benches start from the operating
+       point with wait_exp = 3, and the logic bench runs the full 2^23 clocks on the model in
+       Icarus in about 80 s. A switch that presets fb would cut the tester time, at the cost
+       of a device and its leakage on fb. We have not made that change.
+     - logic bench case production_wait; power-up bench (make powerup)
+   * - J
+     - With a comparator offset the rounded mean of the two searches can leave up to one LSB,
+       1.49 mV at tt by its count, and with 0.84 mV rms of noise per decision about 0.1% of
+       trims exceed 2 mV at five votes (0.01% at seven).
+     - medium
+     - No change. The one-LSB bound is the controller's, doc/trim_ctrl.md gives it, and the
+       LSB is largest at ff_hot (1.85 mV, dac bench, extracted core). The trim row over its
+       mismatch samples and the model's yield sweep measure the result. RESULT_J A code that
+       keeps the half LSB would need a sixth fuse bit.
+     - trim row, 10 samples at every corner; trim_noise row; make sweep-yield
+   * - K
+     - The DAC bias copy has no cascode, so the DAC's current moves about 9.5% against the
+       load copy from 27 to 70 C at ff, which adds to the trimmed offset's drift.
+     - low
+     - The DAC bias copy now has a cascode like the load copy's. The span at ss_cold fell
+       from −21.6 and +23.1 mV to −20.6 and +22.1 mV, and the LSB at ff_hot from 2.17 to
+       1.85 mV (dac bench, extracted core). The drift row did not improve. It read 3.09 mV on
+       one of its 10 samples in the CI run before the cascode and 3.22 mV on another after it
+       (drift bench, commit f2c64d6), where the pixels' own offset moves with temperature
+       (doc/design_failures.rst, Trimmed offset drift on one sample).
+     - trim_drift stretch row

@@ -22,51 +22,51 @@ The levels bench simulates the core as extracted from its layout. The leak bench
 
 ### Leakage, schematic pixels
 
-From `signoff sim signoff/rodeye_pair.toml leak --corner C --samples 0` on commit 6ca2795. The out − fb column is the schematic pixel's own.
+From `signoff sim signoff/rodeye_pair.toml leak --corner C --samples 0` on commit f2c64d6. The out − fb column is the schematic pixel's own.
 
 | Corner, C | Net into fb at 30 pA, 1 nA, 10 nA | Injector at 1 nA | Junction at 1 nA | I_0 at 1 nA | out − fb, 30 pA to 10 nA |
 |---|---|---|---|---|---|
-| tt, 0 | 40.4, 35.6, −1.1 | 47 | 0 | 4 | −71 to 3 |
-| tt, 27 | 42.3, 36.0, 0.1 | 44 | 2 | 5 | −79 to 0 |
-| tt, 70 | 202.0, 167.0, 82.9 | 20 | 152 | 13 | −119 to −65 |
-| ss_cold, 0 | 16.4, 14.1, −6.3 | 19 | 0 | 5 | −47 to 30 |
-| ss_cold, 27 | 18.2, 15.6, −4.9 | 18 | 1 | 5 | −54 to 20 |
-| ss_cold, 70 | 139.3, 115.4, 71.6 | 8 | 111 | 9 | −124 to −74 |
-| ff_hot, 0 | 98.8, 86.7, 12.7 | 116 | 0 | 7 | −88 to −25 |
-| ff_hot, 27 | 107.4, 89.1, 12.3 | 107 | 3 | 11 | −90 to −21 |
-| ff_hot, 70 | 356.3, 286.0, 113.3 | 66 | 212 | 35 | −99 to −43 |
+| tt, 0 | 39.9, 35.1, −1.0 | 47 | 0 | 4 | −72 to 3 |
+| tt, 27 | 41.8, 35.5, 0.1 | 43 | 2 | 5 | −80 to −1 |
+| tt, 70 | 201.8, 166.7, 82.6 | 20 | 152 | 12 | −120 to −66 |
+| ss_cold, 0 | 16.3, 14.0, −6.1 | 19 | 0 | 5 | −47 to 31 |
+| ss_cold, 27 | 18.0, 15.4, −4.8 | 18 | 1 | 5 | −55 to 21 |
+| ss_cold, 70 | 139.2, 115.2, 71.5 | 7 | 111 | 8 | −125 to −75 |
+| ff_hot, 0 | 97.2, 85.0, 12.1 | 114 | 0 | 7 | −89 to −25 |
+| ff_hot, 27 | 106.0, 87.6, 11.9 | 106 | 3 | 10 | −91 to −22 |
+| ff_hot, 70 | 355.7, 285.1, 112.5 | 65 | 212 | 35 | −99 to −43 |
 
 ### Levels, extracted core
 
-From `signoff sim signoff/rodeye_pair.toml levels --corner C --samples 0` on commit 6ca2795. amp is the Mn stack's drain-source voltage and the load column the pixel load's source-drain voltage. The buffer column holds its error from 30 pA to 3 nA, and half an LSB of the trim DAC at code 15 is part of it.
+From `signoff sim signoff/rodeye_pair.toml levels --corner C --samples 0` on commit f2c64d6. amp is the Mn stack's drain-source voltage and the load column the pixel load's source-drain voltage. The buffer column holds its error from 30 pA to 3 nA, and half an LSB of the trim DAC at code 15 is part of it.
 
 | Corner, C | fb, 30 pA to 10 nA | out − fb, 30 pA to 10 nA | Pixel output, 30 pA to 10 nA | Pixel output at 100 pA | amp at 100 pA | Load at 3 nA | Buffer error |
 |---|---|---|---|---|---|---|---|
-| tt, 0 | 391 to 551 | −64 to 35 | 328 to 586 | 361 | 679 | 386 | −0.7 to −0.4 |
-| tt, 27 | 341 to 516 | −71 to 29 | 270 to 545 | 307 | 603 | 449 | −0.7 to −0.4 |
-| tt, 70 | 258 to 458 | −118 to −63 | 140 to 395 | 184 | 438 | 600 | −0.6 to 1.0 |
-| ss_cold, 0 | 512 to 636 | −40 to 61 | 472 to 692 | 507 | 905 | 103 | −0.9 to −0.7 |
-| ss_cold, 27 | 462 to 626 | −48 to 47 | 414 to 673 | 453 | 830 | 165 | −0.9 to −0.6 |
-| ss_cold, 70 | 379 to 581 | −123 to −73 | 256 to 509 | 302 | 636 | 342 | −0.8 to −0.3 |
-| ff_hot, 0 | 273 to 430 | −80 to 1 | 193 to 431 | 224 | 462 | 726 | −0.4 to 0.0 |
-| ff_hot, 27 | 223 to 395 | −83 to 3 | 141 to 397 | 176 | 392 | 782 | −0.4 to 0.6 |
-| ff_hot, 70 | 144 to 338 | −96 to −37 | 48 to 301 | 87 | 263 | 891 | −0.4 to 14.9 |
+| tt, 0 | 391 to 551 | −65 to 36 | 326 to 587 | 360 | 678 | 387 | −0.6 to −0.4 |
+| tt, 27 | 341 to 516 | −73 to 29 | 268 to 545 | 306 | 602 | 450 | −0.7 to −0.3 |
+| tt, 70 | 258 to 458 | −119 to −63 | 139 to 394 | 183 | 436 | 601 | −0.6 to 1.0 |
+| ss_cold, 0 | 512 to 636 | −41 to 63 | 471 to 693 | 506 | 904 | 104 | −0.9 to −0.7 |
+| ss_cold, 27 | 462 to 626 | −49 to 48 | 413 to 674 | 452 | 829 | 166 | −0.9 to −0.6 |
+| ss_cold, 70 | 379 to 581 | −124 to −74 | 255 to 507 | 301 | 634 | 343 | −0.8 to −0.3 |
+| ff_hot, 0 | 273 to 430 | −82 to 1 | 191 to 431 | 223 | 461 | 727 | −0.4 to 0.0 |
+| ff_hot, 27 | 223 to 395 | −84 to 3 | 140 to 397 | 175 | 391 | 783 | −0.4 to 0.6 |
+| ff_hot, 70 | 144 to 338 | −96 to −37 | 48 to 300 | 87 | 262 | 892 | −0.3 to 14.5 |
 
-At 10 nA and 0 or 27 C the net leakage flows out of fb at tt and ss_cold, and out rises up to 61 mV above fb there. Up to 3 nA out stays below fb at every corner and temperature. With pixel A at 10 nA and pixel B at 100 pA, or the reverse, the dim pixel's output moves by at most 0.056 mV (ss_cold, 0 C) in the same runs.
+At 10 nA and 0 or 27 C the net leakage flows out of fb at tt and ss_cold, and out rises up to 63 mV above fb there. Up to 3 nA out stays below fb at every corner and temperature. With pixel A at 10 nA and pixel B at 100 pA, or the reverse, the dim pixel's output moves by at most 0.056 mV (ff_hot, 0 C) in the same runs.
 
 ## Against the targets
 
-The status below holds for the extracted core, from the levels table and the loop and adaptation benches on commit 6ca2795, with the leak figures from the schematic pixels.
+The status below holds for the extracted core, from the levels table above and the CI run that the README quotes, with the leak figures from the schematic pixels.
 
 | Target | Status |
 |---|---|
-| net fb leakage of one sign, 30 pA to 10 nA | met from 30 pA to 3 nA everywhere, and at 10 nA at 70 C and at ff_hot. At 10 nA and 0 or 27 C the net flows out of fb at tt (−1.1 fA at 0 C) and ss_cold (−6.3 and −4.9 fA), listed as adaptive_node in signoff/pending |
-| out − fb within ±150 mV | within −124 and +61 mV, of one sign only up to 3 nA |
-| Mn drain-source voltage at least 240 mV at ff, 70 C, 100 pA, 1.14 and 1.32 V | met, amp is 263 mV at 1.32 V, the lowest at 70 C from 100 pA up (row amp_headroom) |
-| pixel load source-drain voltage at least 100 mV at ss, 0 C, 1.14 V up to 3 nA | met, 103.5 mV at 3 nA (row load_headroom) |
+| net fb leakage of one sign, 30 pA to 10 nA | met from 30 pA to 3 nA everywhere, and at 10 nA at 70 C and at ff_hot. At 10 nA and 0 or 27 C the net flows out of fb at tt (−1.0 fA at 0 C) and ss_cold (−6.1 and −4.8 fA), listed as adaptive_node in signoff/pending |
+| out − fb within ±150 mV | within −125 and +63 mV, of one sign only up to 3 nA |
+| Mn drain-source voltage at least 240 mV at ff, 70 C, 100 pA, 1.14 and 1.32 V | met, amp is 262 mV at 1.32 V, the lowest at 70 C from 100 pA up (row amp_headroom) |
+| pixel load source-drain voltage at least 100 mV at ss, 0 C, 1.14 V up to 3 nA | met, 104 mV at 3 nA (row load_headroom) |
 | receptor loop gain at least 3 with at least 45 deg, at every corner and at ff, 70 C, 1.14 V | met, the CI run gives the figures (rows receptor_gain, receptor_margin and receptor_margin_low_supply) |
 | f_hp at most 0.4 Hz at ff, 70 C, bcs, 1.14 and 1.32 V | met, the CI run gives the figures (adaptation and adaptation_low_supply rows) |
-| buffer follows within 2 mV from 30 pA to 3 nA | met at tt and ss_cold (at most 1.0 mV), unmet at ff, 70 C, where it errs by 14.9 mV at 30 pA and 6 mV at 100 pA with the pixel output at 48 and 87 mV (row buffer_follow, pending) |
+| buffer follows within 2 mV from 30 pA to 3 nA | met at tt and ss_cold (at most 1.0 mV), unmet at ff, 70 C, where it errs by 14.5 mV at 30 pA and 6 mV at 100 pA with the pixel output at 48 and 87 mV (row buffer_follow, pending) |
 | pixel output within 50 mV of its level before the follower | unmet at ff, 70 C and low light, 48 mV at 30 pA against 128 mV and 87 mV at 100 pA against 147 mV, since the saturated stack and the repaired bias lower pd. Elsewhere within 44 mV (levels table on commit 4e1fb06 against this one) |
 
 ## Shares of the untrimmed offset

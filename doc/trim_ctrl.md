@@ -75,10 +75,10 @@ The adaptive nodes take minutes to settle after power-up, and a trim started ear
 
 | Run | Corner | Output within 0.2 mV of its final value after |
 |---|---|---|
-| `make powerup` | tt, 1.2 V, 27 C | 52.8 s |
-| `signoff sim signoff/rodeye_pair.toml powerup --corner ss_cold --samples 0 --at temp=27` | ss, 1.14 V, 27 C | 253 s |
+| `make powerup` | tt, 1.2 V, 27 C | 53.4 s |
+| `signoff sim signoff/rodeye_pair.toml powerup --corner ss_cold --samples 0 --at temp=27` | ss, 1.14 V, 27 C | 256 s |
 
-Both runs simulate the extracted core. Without mismatch the two outputs move together, so their difference settles sooner (203 s at ss) and tells less. We therefore size the wait from each output. The production value is wait_exp = 23, which gives 2^23 clocks or 839 s at 10 kHz, 3.3 times the ss figure. 2^22 clocks would give only 1.7 times, and the charging current follows the element's spread and the supply. ff at 27 C and mismatch samples were not run. The trim benches start from the operating point and keep wait_exp = 3. The wait is long because fb charges through the element alone. A switch that presets fb would shorten it, at the cost of a device and its leakage on fb.
+Both runs simulate the extracted core on commit f2c64d6. Without mismatch the two outputs move together, so their difference settles sooner (204 s at ss) and tells less. We therefore size the wait from each output. The production value is wait_exp = 23, which gives 2^23 clocks or 839 s at 10 kHz, 3.3 times the ss figure. 2^22 clocks would give only 1.6 times, and the charging current follows the element's spread and the supply. ff at 27 C and mismatch samples were not run. The trim benches start from the operating point and keep wait_exp = 3. The wait is long because fb charges through the element alone. A switch that presets fb would shorten it, at the cost of a device and its leakage on fb.
 
 ## Number of votes
 
@@ -86,13 +86,13 @@ The noise bench (benches/noise.sp) runs .noise on out_a − out_b at the compara
 
 | Corner | LSB (mV) | Noise, 0.01 Hz to 10 MHz (mV rms) | Below 60 Hz (mV rms) | Above 60 Hz (mV rms) | Votes needed |
 |---|---|---|---|---|---|
-| tt | 1.49 | 1.29 | 0.98 | 0.84 | 3.96 |
-| ss_cold | 1.38 | 1.19 | 0.93 | 0.75 | 3.69 |
-| ff_hot | 2.00 | 1.24 | 0.87 | 0.89 | 2.50 |
+| tt | 1.44 | 1.29 | 0.98 | 0.84 | 4.29 |
+| ss_cold | 1.39 | 1.20 | 0.93 | 0.75 | 3.62 |
+| ff_hot | 1.72 | 1.24 | 0.87 | 0.89 | 3.36 |
 
-Near the balance point a majority of N decisions, each with Gaussian noise of sigma σ, decides like one decision with σ √(π/2N). The rounded mean of the two searches divides that by √2. For the fast noise to move the code by less than a quarter LSB at one sigma, N must be at least 4π (σ/LSB)². tt needs 3.96, so VOTES is 5, which gives 0.22 LSB there. The figures come from `signoff sim signoff/rodeye_pair.toml noise --corner C --samples 0` on the extracted core at each corner, after the follower went in. Before it, tt needed 6.8 votes and VOTES was 7.
+Near the balance point a majority of N decisions, each with Gaussian noise of sigma σ, decides like one decision with σ √(π/2N). The rounded mean of the two searches divides that by √2. For the fast noise to move the code by less than a quarter LSB at one sigma, N must be at least 4π (σ/LSB)². tt needs 4.29, so VOTES is 5, which gives 0.23 LSB there. The figures come from `signoff sim signoff/rodeye_pair.toml noise --corner C --samples 0` on the extracted core at each corner on commit f2c64d6. Before it, tt needed 6.8 votes and VOTES was 7.
 
-The part below 60 Hz is 0.98 mV rms (0.66 LSB) at tt and no number of votes reduces it, because the trim stores the noise of its own moment in the code. It is the largest noise term of the trimmed offset. The comparator's own noise is not in the .noise run, because the clocked latch has no small-signal operating point. The votes also set the CPU time of every whole-circuit trim, which the section on run time gives.
+The part below 60 Hz is 0.98 mV rms (0.68 LSB) at tt and no number of votes reduces it, because the trim stores the noise of its own moment in the code. It is the largest noise term of the trimmed offset. The comparator's own noise is not in the .noise run, because the clocked latch has no small-signal operating point. The votes also set the CPU time of every whole-circuit trim, which the section on run time gives.
 
 ### Trim under shot noise
 
