@@ -237,7 +237,7 @@ Findings on the amplifier's headroom revision
      - We repaired the bias first (case G), so every load carries 27.5 nA within 5%. With
        that load a single 0.15 x 10 um follower left the Mn stack only 215 mV at ff, 70 C,
        1.32 V and 100 pA (schematic, scratch levels run), so the follower is two 0.2 x 10 um
-       devices in series on a 14 nA sink. RESULT_14
+       devices in series on a 14 nA sink. Under .ci/run on commit c712fe1 (extracted core) the in-band loop gain is at least 5.67 and the margin at 100 pA 54.6, 57.4 and 63.8 deg at tt, ss_cold and ff_hot, and 56.3 to 60.4 deg at 70 C and 1.14 V. The Mn stack keeps 262 mV at ff, 70 C and the load 104 mV at ss, 0 C and 3 nA.
      - receptor_margin, receptor_margin_low_supply and receptor_gain rows; amp_headroom and
        load_headroom rows from the levels bench
    * - 15
@@ -245,7 +245,7 @@ Findings on the amplifier's headroom revision
        1.14 V, over the 0.4 Hz target.
      - medium
      - C_c grew to 36 units and C_g to 288 (A_C 9), which fills 24 columns of the drawn array
-       in the same A B B A order. RESULT_15
+       in the same A B B A order. Under .ci/run on commit c712fe1 the corner at ff, 70 C is 0.285 Hz at 1.32 V and 0.308 Hz at 1.14 V, and at 100 pA 0.296 and 0.318 Hz. The bandwidth at 100 pA is 1323 to 1526 Hz.
      - adaptation, adaptation_low_supply and adaptation_dim rows
    * - 16
      - The follower, its sink and bias branch and a MIM C_comp of 54 units would slow a trim
@@ -253,7 +253,7 @@ Findings on the amplifier's headroom revision
      - low
      - C_comp is one MIM device a pixel (case F). The noise bench on the extracted core needs
        4.29 votes at tt, 3.62 at ss_cold and 3.36 at ff_hot, so VOTES fell from 7 to 5 and
-       the trim benches end at 8 ms instead of 10 ms. RESULT_16
+       the trim benches end at 8 ms instead of 10 ms. One trim at tt on the extracted core took 105 s of CPU on commit 6ca2795, against 141 to 152 s before the follower (doc/trim_ctrl.md).
      - CPU time of one trim at tt and of the whole CI, in the README
 
 Review of the follower revision
@@ -290,7 +290,7 @@ revision with single-device runs on the kit. Its figures are its own, and ours n
        drain went from 0.1 to 1.3 V at tt (single-device deck), and with a cascode on those
        units the reference diode sat at 43 mV at ff, 70 C, in triode, and the copies still
        ran 16% high (scratch levels run). The reference and the load copy are now units of
-       two 0.15 x 10 um devices in series, under a cascode of the same units. RESULT_G
+       two 0.15 x 10 um devices in series, under a cascode of the same units. The bias bench reads at most 5.0% of error at 1.14 and 1.32 V at every corner under .ci/run on commit c712fe1, and the quiescent current is 383 nA.
      - bias_accuracy row (bias bench at 1.14 and 1.32 V at every corner); quiescent row
 
 Review of the design as built
@@ -316,7 +316,7 @@ to fb, and by hand. Its figures are its own, and ours name our runs.
        about 3 at 1 nA by its estimate, and the step at ss_cold nears 15 mV.
      - high
      - No change. In our pixel out sits below fb at that light, and the extracted core keeps
-       the load 103.5 mV at 3 nA (levels bench). RESULT_H Above 3 nA at ss, 0 C the load's
+       the load 103.5 mV at 3 nA (levels bench). Under .ci/run on commit c712fe1 the lowest in-band loop gain at ss_cold is 5.67 (at 1.1 nA), the step there is 20.2 mV and the phase 45.47 to 45.54 deg. Above 3 nA at ss, 0 C the load's
        window closes, as the plan expected, and the levels bench records it.
      - load_headroom, receptor_gain and receptor_margin rows at ss_cold; step and phase rows
    * - I
@@ -335,7 +335,7 @@ to fb, and by hand. Its figures are its own, and ours name our runs.
      - medium
      - No change. The one-LSB bound is the controller's, doc/trim_ctrl.md gives it, and the
        LSB is largest at ff_hot (1.85 mV, dac bench, extracted core). The trim row over its
-       mismatch samples and the model's yield sweep measure the result. RESULT_J A code that
+       mismatch samples and the model's yield sweep measure the result. Under .ci/run on commit c712fe1 the trim row reads at most 1.03 mV over its 30 samples, and the model's yield sweep (make sweep-yield at tt) keeps every part with fault low within 1.2 mV. A code that
        keeps the half LSB would need a sixth fuse bit.
      - trim row, 10 samples at every corner; trim_noise row; make sweep-yield
    * - K

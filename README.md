@@ -23,35 +23,38 @@ the outputs.
 
 ## Results
 
-The figures come from `signoff run signoff/rodeye_pair.toml` under .ci/run on commit 7ab6cc5, with
+The figures come from `signoff run signoff/rodeye_pair.toml` under .ci/run on commit c712fe1, with
 the matched core (both photoreceptors and both buffers) extracted from its layout and the bias,
 DAC and comparator as schematics. doc/datasheet.md gives every figure with its error budget and
 curves, and signoff/pending lists each open item with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| phase, 10 Hz grating | 42 to 48 deg | 45.17 | 45.12 | 45.16 |
-| phase_mismatch, 10 samples a corner | 42 to 48 deg | 45.14 to 45.20 | 45.05 to 45.15 | 45.14 to 45.25 |
-| step, +10% from 1 nA | 15 to 45 mV | 24.8 | 22.7 | 22.1 |
-| bandwidth at 100 pA | at least 500 Hz | 1457 | 1417 | 1470 |
-| adaptation at 70 C | at most 0.5 Hz | 0.169 | 0.104 | 0.278 |
-| adaptation_low_supply, 70 C and 1.14 V (our own) | at most 0.5 Hz | 0.165 | 0.104 | 0.351 |
-| quiescent | at most 400 nA | 311 | | |
-| trim_span_low and trim_span_high | at most −16, at least 16 mV | −25.6, 27.3 | −23.9, 25.5 | −30.3, 32.7 |
-| trim at 27 C, 10 samples a corner | at most 2 mV | 0.17 to 0.72 | 0.03 to 1.47 | 0.03 to 0.79 |
-| function (code) | at most 2 mV | 0.008 (15) | 0.006 (15) | 0.019 (15) |
-| receptor_margin at 100 pA, 0.3 nA, 1.1 nA | at least 45 deg | 60.8, 77.8, 89.4 | 61.2, 78.9, 89.6 | loop gain below 1 at 100 pA, open |
-| buffer_margin | at least 60 deg | 82.3 | 83.0 | not printed, open |
-| model_step | at most 10% | 3.66 | 3.65 | 6.42 |
+| phase, 10 Hz grating | 42 to 48 deg | 45.54 | 45.50 | 45.90 |
+| phase_mismatch, 10 samples a corner | 42 to 48 deg | 45.52 to 45.55 | 45.47 to 45.54 | 45.86 to 45.99 |
+| step, +10% from 1 nA | 15 to 45 mV | 24.7 | 20.2 | 27.5 |
+| bandwidth at 100 pA | at least 500 Hz | 1507 | 1526 | 1323 |
+| adaptation at 70 C | at most 0.5 Hz | 0.138 | 0.084 | 0.285 |
+| quiescent | at most 400 nA | 383 | | |
+| trim_span_low and trim_span_high | at most −16, at least 16 mV | −22.2, 23.7 | −20.6, 22.1 | −27.4, 29.8 |
+| trim at 27 C, 10 samples a corner | at most 2 mV | 0.04 to 0.79 | 0.07 to 1.03 | 0.09 to 0.86 |
+| function (code at tt) | at most 2 mV | 0.002 (15) | 0.049 | 0.001 |
+| receptor_margin at 100 pA, 0.3 nA, 1.1 nA | at least 45 deg | 54.6, 70.4, 81.8 | 57.4, 74.4, 88.2 | 63.8, 72.7, 82.6 |
+| buffer_margin | at least 60 deg | 82.3 | 82.9 | 82.6 |
+| model_step | at most 10% | 4.41 | 4.71 | 4.94 |
 | logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 | | |
-| flow_violations, flow_setup, flow_hold | 0, at least 0 ns | 0, 29,998.7 ns, 0.115 ns | | |
-| offset_sigma, 30 samples (stretch) | at most 5 mV | 6.95, unmet | | |
-| trim_drift, 10 samples (stretch) | at most 3 mV | 0.32 to 1.31 | | |
-| trim_noise (our own stretch) | at most 2 mV | 0.32 (15) | | |
+| flow_violations, flow_setup, flow_hold | 0, at least 0 ns | 0, 29,999 ns, 0.118 ns | | |
+| offset_sigma, 30 samples (stretch) | at most 5 mV | 7.94, unmet | | |
+| trim_drift, 10 samples (stretch) | at most 3 mV | 0.55 to 3.22, unmet on one sample | | |
+| rows of our own, all corners | their limits | met but buffer_follow (14.5 mV at ff_hot against 2 mV) | | |
 
-The same CI run ended SIGNOFF PASS for the drawn core alone (`signoff/core.toml`: DRC, LVS,
-extraction and our own row core_step) and SIGNOFF OPEN for the pair, with every planted fault
-caught. Only a run whose last line is SIGNOFF PASS is signed off.
+Every row of the specification is met at every corner and sample. doc/datasheet.md lists the
+rows of our own: the receptor's margin and loop gain at 70 C and 1.14 V, the adaptation at
+100 pA and 30 pA, the amplifier's and the load's headroom, the buffer's error, a pixel's move
+under a bright neighbour, the bias accuracy and the trim under shot noise. The same CI run ended
+SIGNOFF PASS for the drawn core alone (`signoff/core.toml`: DRC, LVS, extraction and our own row
+core_step) and SIGNOFF OPEN for the pair, with every planted fault caught and buffer_follow the
+one open row. Only a run whose last line is SIGNOFF PASS is signed off.
 
 The main job trims the whole circuit under trim_ctrl at the typical corner and prints the code
 and the residual offset. The second command builds everything and runs the tests of the
@@ -97,13 +100,13 @@ signoff/pending lists each open item with its reason.
 
 ## Run time
 
-The whole of .ci/run on commit 7ab6cc5 took 1724 s of wall time and 10,300 s of CPU on the 8
-cores of this machine, inside the 30-minute aim, in a fresh clone with an empty HOME. The run on
-commit 2557ad5, which changed only documents, took 1798 s, so the margin to the aim is thin. The 33
-trim runs, the 10 drift runs and the shot-noise trim make up most of it. One whole-circuit trim
-run (`make trim`) took 141 and 152 s of CPU in two runs on one thread at tt with the extracted
-core on commit 501a37d, with nothing else running, against the aim of about 100 s. doc/trim_ctrl.md gives its profile, where evaluating the transistor models
-takes 86% of the time, and the attempts to cut it.
+The whole of .ci/run on commit c712fe1 took 1530 s of wall time and 9,870 s of CPU on the 8
+cores of this machine, inside the 30-minute aim, in a fresh clone with an empty HOME. The run
+before it, on commit 67adfd1, took 1267 s. The 33 trim runs, the 10 drift runs and the
+shot-noise trim make up most of it. One whole-circuit trim run (`make trim`) took 105 s of CPU
+on one thread at tt with the extracted core on commit 6ca2795, with one other simulation on the
+machine, and 152 s in the fresh clone of commit c712fe1 beside other jobs, against 141 and 152 s
+on commit 501a37d before the follower with nothing else running and the aim of about 100 s. doc/trim_ctrl.md gives how the trim paid for the follower and where its time goes.
 
 ## Design notes
 

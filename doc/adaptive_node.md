@@ -66,7 +66,7 @@ The status below holds for the extracted core, from the levels table above and t
 | pixel load source-drain voltage at least 100 mV at ss, 0 C, 1.14 V up to 3 nA | met, 104 mV at 3 nA (row load_headroom) |
 | receptor loop gain at least 3 with at least 45 deg, at every corner and at ff, 70 C, 1.14 V | met, the CI run gives the figures (rows receptor_gain, receptor_margin and receptor_margin_low_supply) |
 | f_hp at most 0.4 Hz at ff, 70 C, bcs, 1.14 and 1.32 V | met, the CI run gives the figures (adaptation and adaptation_low_supply rows) |
-| buffer follows within 2 mV from 30 pA to 3 nA | met at tt and ss_cold (at most 1.0 mV), unmet at ff, 70 C, where it errs by 14.5 mV at 30 pA and 6 mV at 100 pA with the pixel output at 48 and 87 mV (row buffer_follow, pending) |
+| buffer follows within 2 mV from 30 pA to 3 nA | met at tt and ss_cold (at most 1.0 mV), unmet at ff, 70 C, where it errs by 14.5 mV at 30 pA and 5.7 mV at 100 pA with the pixel output at 48 and 87 mV (row buffer_follow, pending) |
 | pixel output within 50 mV of its level before the follower | unmet at ff, 70 C and low light, 48 mV at 30 pA against 128 mV and 87 mV at 100 pA against 147 mV, since the saturated stack and the repaired bias lower pd. Elsewhere within 44 mV (levels table on commit 4e1fb06 against this one) |
 
 ## Shares of the untrimmed offset

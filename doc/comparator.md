@@ -173,7 +173,7 @@ Two hazards of the simulator shaped the bench. With the clock driven through 1 k
 
 ### Results
 
-The figures come from `signoff sim signoff/rodeye_pair.toml comparator --corner C --samples 0` at each corner on commit 6ca2795 with the present bench, the core extracted and the other blocks as schematics, without mismatch. The bench prints them in mV, the table gives uV. The kick column is the change that one decision leaves at the next.
+The figures come from `signoff sim signoff/rodeye_pair.toml comparator --corner C --samples 0` at each corner on commit 6ca2795 with the present bench, the core extracted and the other blocks as schematics, without mismatch. That commit is before the cascode on the DAC bias copy (f2c64d6), which lowers the DAC's current by a few percent and was not rerun here. The bench prints them in mV, the table gives uV. The kick column is the change that one decision leaves at the next.
 
 | Corner | Code | Trip, swap low (uV) | Trip, swap high (uV) | Kick left, swap low (uV) | Kick left, swap high (uV) | Flips, low, high |
 |---|---|---|---|---|---|---|
