@@ -302,14 +302,25 @@ was not kept.
 Buffer error at ff_hot in dim light
 -----------------------------------
 
-This one is still open, as the row buffer_follow. At ff, 70 C the pixel output sits at 48 mV
-at 30 pA and 85 mV at 100 pA (levels bench on the extracted core), where the buffer's nMOS
-mirror cannot stay in saturation, and out_a errs by 14.5 mV at 30 pA (commit f2c64d6). The follower made it
-worse, because Mn's stack now saturates and pd falls, and the repaired bias lowered pd further.
-A mirror with 2 x 1 um upper devices in place of 10 x 1 um (scratch levels deck) still erred
-by 12.8 mV at 30 pA, and its error at ss, 0 C and 3 nA grew from 0.57 to 1.92 mV, so it was not
-kept. Lifting the output by the 100 mV that the buffer needs there would take the load's
-headroom at ss, 0 C and 3 nA, which is 104 mV.
+This one is still open, as the row buffer_follow, after three recorded attempts. At ff, 70 C
+the pixel output sits at 48 mV at 30 pA and 87 mV at 100 pA (levels bench on the extracted core,
+commit f2c64d6), where the buffer's nMOS mirror cannot stay in saturation, and out_a errs by
+14.5 mV at 30 pA and 5.7 mV at 100 pA. The follower made it worse, because Mn's stack now
+saturates and pd falls, and the repaired bias lowered pd further. Each attempt ran in a scratch
+levels deck on the schematic and was not kept.
+
+1. A mirror with 2 x 1 um upper devices in place of 10 x 1 um erred by 12.8 mV at ff, 70 C,
+   30 pA, and its error at ss, 0 C and 3 nA grew from 0.57 to 1.92 mV.
+2. A plain mirror of the two 1 x 10 um devices in series on each side, without the upper
+   device, erred by 15.3 mV at ff, 70 C, 30 pA and by −1.8 to −3.0 mV at ss, 0 C from 30 pA to
+   3 nA, since the drains of its two sides then sit at different voltages.
+3. A weaker Mfb to lift the pixel output (above) lifted it by only 7 mV there and broke the
+   load's headroom at ss, 0 C.
+
+A weak-inversion nMOS mirror needs about 4 U_T, 120 mV at 70 C, on its output device, so the
+buffer follows only from about 130 mV of input. Lifting the output at ff, 70 C and 30 pA by the
+80 mV that this needs would take the load's 104 mV of headroom at ss, 0 C, 1.14 V and 3 nA, since
+every level of the pixel moves together over the corners.
 
 DAC span after the reference change
 -----------------------------------
