@@ -158,7 +158,8 @@ To make Mfb's drain overlap the injector, we first put its drain on fd, the foll
 The loop bench at ff_hot then read a loop gain of 0.35 at 1 nA where the same pixel with its
 drain on vfd read 2.6, and the step at ff_hot fell to 8.8 mV. Mfb's output conductance fed
 out back into pd and cut the amplifier's gain by about three. Fix: Mfb's drain stays on the
-shared vfd, and the injector is a separate overlap device on fd.
+shared vfd, and the injector is a separate overlap device on fd. Each pixel now has a vfd of its
+own (Shared vfd under a bright neighbour, below).
 
 Element well near fb
 --------------------
