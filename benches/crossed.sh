@@ -43,7 +43,8 @@ EOF
 
 figures="step.peak_mv bandwidth.f3db_hz adaptation.corner_hz
 levels.lowest_pixel_mv levels.highest_pixel_mv levels.widest_drop_mv levels.worst_buffer_mv
-loop.receptor_pm_deg loop.buffer_pm_deg dac.low_mv dac.high_mv"
+levels.lowest_amp_mv levels.lowest_load_mv levels.lowest_sink_ut
+loop.receptor_pm_deg loop.range_pm_deg loop.range_gain loop.buffer_pm_deg dac.low_mv dac.high_mv"
 benches="step bandwidth adaptation levels loop dac"
 
 # Every run, two at a time. Both --at are given in every case, since a row's own at (the

@@ -5,7 +5,7 @@ import re
 import sys
 import tomllib
 
-LIMITS = pathlib.Path("signoff/rodeye_pair.limits.toml")
+CONFIGS = (pathlib.Path("signoff/rodeye_pair.limits.toml"), pathlib.Path("signoff/rodeye_pair.toml"))
 
 
 def limit_text(row):
@@ -26,7 +26,8 @@ def limit_text(row):
 
 def rows_by_figure():
     rows = {}
-    for row in tomllib.loads(LIMITS.read_text())["spec"]:
+    specs = [row for config in CONFIGS for row in tomllib.loads(config.read_text()).get("spec", [])]
+    for row in specs:
         # Rows with samples are left out at --samples 0, and rows for fewer corners name none of these
         if "samples" in row or "corners" in row:
             continue

@@ -7,9 +7,9 @@ rodeye-pair leakage on the adaptive node fb of pixel A at 0, 27 and 70 C
 
 * The drawn core is simulated as an extracted netlist, whose devices have no schematic names.
 * This bench reads device currents, so it takes both pixels' schematics with their bias cell.
-xbias vdd vss iref vbp vbd vfd_a vfd_b vbe vbf bias
-xpa vdd vss pd_a pd_a pix_a vbp vfd_a vbe vbf photoreceptor
-xpb vdd vss pd_b pd_b pix_b vbp vfd_b vbe vbf photoreceptor
+xbias vdd vss iref vbp vbd vfd_a vfd_b vbe vbf vbx bias
+xpa vdd vss pd_a pd_a pix_a vbp vfd_a vbe vbf vbx photoreceptor
+xpb vdd vss pd_b pd_b pix_b vbp vfd_b vbe vbf vbx photoreceptor
 
 ipa pd_a 0 1n
 cpa pd_a 0 0.5p

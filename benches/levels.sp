@@ -1,4 +1,4 @@
-rodeye-pair operating levels of pixel A from 30 pA to 10 nA at 0, 27 and 70 C, and its neighbour under unequal light
+rodeye-pair operating levels of pixel A and the sinks of both pixels from 30 pA to 10 nA at 0, 27 and 70 C, and the neighbour under unequal light
 
 .include include/supply.inc
 .include include/pins_idle.inc
@@ -12,8 +12,10 @@ cpb pd_b 0 0.5p
 
 * One row a case, in mV. amp is the Mn stack's drain-source voltage, load the pixel load's
 * source-drain voltage (vdd - amp). The buffer error is out_a minus the pixel output.
-* fb and amp are probed by their names in the extracted core. A run with --schematic needs
-* xdut.xopen.xcore.xpa.fb and xdut.xopen.xcore.xpa.amp instead.
+* The sinks are the follower's, from out to vss, and the element replica's, from vga to vss,
+* each taken as a whole stack by its end nodes, so that the bench does not depend on the
+* devices inside. fb, amp and vga are probed by their names in the extracted core. A run
+* with --schematic needs xdut.xopen.xcore.xpa.fb, xpa.amp, xpa.vga and xpb.vga instead.
 .control
 set num_threads=1
 
@@ -27,6 +29,7 @@ set widest_drop = 0
 set worst_buffer = 0
 set lowest_amp = 100000
 set lowest_load = 100000
+set lowest_sink = 100000
 set drop_sign_changes = 0
 foreach celsius 0 27 70
   option temp=$celsius
@@ -38,7 +41,6 @@ foreach celsius 0 27 70
     * the previous case's values
     setplot const
     op
-    let current = $light
     let pd = 1000 * v(pd_a)
     let fb = 1000 * v(xdut.xopen.xcore.xpa_fb)
     let pixel = 1000 * v(xdut.xopen.xcore.pix_a)
@@ -47,6 +49,20 @@ foreach celsius 0 27 70
     let amp = 1000 * v(xdut.xopen.xcore.xpa_amp)
     let load_voltage = 1000 * v(vdd) - amp
     echo "levels $celsius C $light A: pd $&pd fb $&fb pixel $&pixel drop $&drop buffer $&buffer amp $&amp load $&load_voltage"
+
+    * Drain-source voltage of both sinks in both pixels, in mV and in U_T
+    let thermal = 1000 * 8.617333e-5 * ($celsius + 273.15)
+    let follower_a = 1000 * (v(xdut.xopen.xcore.pix_a) - v(vss))
+    let follower_b = 1000 * (v(xdut.xopen.xcore.pix_b) - v(vss))
+    let replica_a = 1000 * (v(xdut.xopen.xcore.xpa_vga) - v(vss))
+    let replica_b = 1000 * (v(xdut.xopen.xcore.xpb_vga) - v(vss))
+    echo "sinks $celsius C $light A: follower a $&follower_a b $&follower_b replica a $&replica_a b $&replica_b U_T $&thermal"
+    foreach sink follower_a follower_b replica_a replica_b
+      let ratio = $sink / thermal
+      if ratio lt $lowest_sink
+        set lowest_sink = "$&ratio"
+      end
+    end
 
     * Extremes over all cases
     if pixel lt $lowest_pixel
@@ -60,27 +76,21 @@ foreach celsius 0 27 70
       set widest_drop = "$&size"
     end
 
-    * Buffer error from 30 pA to 3 nA
+    * Buffer error
     let size = abs(buffer)
-    if current lt 5n
-      if size gt $worst_buffer
-        set worst_buffer = "$&size"
-      end
+    if size gt $worst_buffer
+      set worst_buffer = "$&size"
     end
 
-    * Mn's drain at 100 pA and above at 70 C, and the load's headroom from 30 pA to 3 nA at 0 C
-    if current gt 50p
-      if $celsius eq 70
-        if amp lt $lowest_amp
-          set lowest_amp = "$&amp"
-        end
+    * Mn's drain at 70 C and the load's headroom at 0 C
+    if $celsius eq 70
+      if amp lt $lowest_amp
+        set lowest_amp = "$&amp"
       end
     end
-    if current lt 5n
-      if $celsius eq 0
-        if load_voltage lt $lowest_load
-          set lowest_load = "$&load_voltage"
-        end
+    if $celsius eq 0
+      if load_voltage lt $lowest_load
+        set lowest_load = "$&load_voltage"
       end
     end
 
@@ -130,5 +140,6 @@ echo "drop_sign_changes = $drop_sign_changes"
 echo "worst_buffer_mv = $worst_buffer"
 echo "lowest_amp_mv = $lowest_amp"
 echo "lowest_load_mv = $lowest_load"
+echo "lowest_sink_ut = $lowest_sink"
 .endc
 .end

@@ -1,4 +1,4 @@
-rodeye-pair loop stability by Tian's double injection, photoreceptor at three light levels and buffer
+rodeye-pair loop stability by Tian's double injection, photoreceptor from 30 pA to 10 nA and buffer
 
 .include include/supply.inc
 .include include/pins_idle.inc
@@ -29,8 +29,8 @@ optran 1 1 1 0 0 0
 set wr_vecnames
 set wr_singlescale
 
-* Photoreceptor at 100 pA, 0.3 nA and 1.1 nA
-foreach light 100p 300p 1.1n
+* Photoreceptor over the light range
+foreach light 30p 100p 300p 1.1n 3n 10n
   alter ipa dc=$light
   alter ipb dc=$light
   op

@@ -2,31 +2,46 @@
 
 * src is Mfb's source, joined to pd at the top level. It is a port of its own so that a
 * testbench can break the loop there.
-.subckt photoreceptor vdd vss pd src out vbp vfd vbe vbf
+.subckt photoreceptor vdd vss pd src out vbp vfd vbe vbf vbx
 
 * Amplifier
-* Two narrow devices at the PCell's maximum length of 10 um in series, with both gates on pd. The stack
-* raises pd, and with it out, by about 60 mV at ff_hot, where the kit's lv nMOS threshold is
-* lowest. 3 um2 in all for 2.3 mV sigma
-xmn1 amp pd mn vss sg13_lv_nmos w=0.15u l=10u
-xmn2 mn pd vss vss sg13_lv_nmos w=0.15u l=10u
-* 27.5 nA load from vbp, long for output resistance
-xml amp vbp vdd vdd sg13_lv_pmos w=1u l=4u
+* Four narrow devices at the PCell's maximum length of 10 um in series, with all gates on pd. The
+* low W/L runs the stack near moderate inversion and lifts pd, and with it every level of the
+* pixel, by 65 to 75 mV against a stack of two, so that the pixel output stays above 150 mV at
+* ff, 70 C, 30 pA, where the buffer's mirror and the sinks need it.
+xmn1 amp pd mn1 vss sg13_lv_nmos w=0.15u l=10u
+xmn2 mn1 pd mn2 vss sg13_lv_nmos w=0.15u l=10u
+xmn3 mn2 pd mn3 vss sg13_lv_nmos w=0.15u l=10u
+xmn4 mn3 pd vss vss sg13_lv_nmos w=0.15u l=10u
+* 27.5 nA load from vbp, long for output resistance, and 16 um2 so its mismatch adds about 2 mV
+* to the untrimmed offset
+xml amp vbp vdd vdd sg13_lv_pmos w=2u l=8u
 
 * Level-shifting follower
-* Lifts Mn's drain one V_GS above out, so that the stack stays saturated at ff_hot. Two narrow
-* devices in series give the 240 mV that the stack needs at ff, 70 C, 100 pA and still leave
-* the load 100 mV at ss, 0 C, 1.14 V, 3 nA.
-xmf1 vdd amp mf vss sg13_lv_nmos w=0.2u l=10u
-xmf2 mf amp out vss sg13_lv_nmos w=0.2u l=10u
-* Sink, two long devices in series, so it still obeys vbf where the lv threshold is near zero
+* Drives out one V_GS below amp, so that the stack stays saturated at ff, 70 C. It sits in an
+* isolated p-well with its bulk on out. With the bulk on vss its body effect added about 60 mV to
+* the shift at ss, 0 C, where out is highest, and the amp window could not hold from 30 pA to
+* 10 nA. The netlist has no isolbox device, since the sign-off LVS cannot read one, so the
+* well's junctions to vdd are left out. They add a few tens of fF and a few fA to out.
+xmf1 vdd amp out out sg13_lv_nmos w=0.6u l=10u
+* Two sinks, each two long devices in series, so they still obey their bias where the lv threshold
+* is near zero. The first carries 3 nA mirrored from the reference. The second has its gates on
+* vbx, a level that moves by only 40 mV over every corner, so it carries 2 nA at ss, 0 C, 11 nA
+* at tt, 27 C and 29 nA at ff, 70 C. The follower's shift then falls by about 30 mV at ss_cold and
+* rises by about 33 mV at ff_hot, which the amp window needs over 30 pA to 10 nA.
 xmfk1 out vbf fk vss sg13_lv_nmos w=1u l=10u
 xmfk2 fk vbf vss vss sg13_lv_nmos w=1u l=10u
+xmfx1 out vbx fx vss sg13_lv_nmos w=0.45u l=10u
+xmfx2 fx vbx vss vss sg13_lv_nmos w=0.45u l=10u
 
 * Compensation
-* One MIM device holds the dominant pole on amp. A MOS gate of the same value leaks several nA
-* at the 0.7 to 1 V that amp reaches at tt and ss_cold.
-xccomp amp vss cap_cmim w=50u l=50u
+* A MIM capacitor on amp holds the dominant pole there, and a small Miller capacitor from amp to pd
+* splits it from the pd pole, which falls toward the crossover at 30 pA. With C_comp alone the
+* margin at 30 pA was 36 to 40 deg, and enough C_comp for 45 deg took the bandwidth at 100 pA
+* below 1 kHz. A MOS gate leaks several nA at the 0.7 to 1 V that amp reaches.
+xccomp amp vss cap_cmim w=36u l=36u
+* The first terminal is the top plate, so pd sits on the top plate, away from the substrate
+xcm pd amp cap_cmim w=4u l=4u
 
 * Feedback source follower
 * 3 um2 for 2.3 mV sigma. At W/L 0.12 fb sits about 60 mV higher at ff_hot than with a wide device.
@@ -35,15 +50,15 @@ xccomp amp vss cap_cmim w=50u l=50u
 xmfb vfd fb src vss sg13_lv_nmos w=0.6u l=5u
 
 * Injector
-* A pMOS follower of out holds fd 0.05 to 0.33 V above fb (leak bench), and an nMOS with its gate
+* A pMOS follower of out holds fd 0.05 to 0.3 V above fb (leak bench), and an nMOS with its gate
 * on fb and its source and drain on fd tunnels through both overlaps into fb. It makes the net
-* leakage flow into fb at 0 and 27 C up to 1 nA, where the element's junction is too small to.
-* At 10 nA, 0 and 27 C the net stays within 6 fA of zero at tt and ss_cold and changes sign.
+* leakage flow into fb at 0 and 27 C, where the element's junction is too small to.
 * A few nA are plenty for a follower that drives only the injector's diffusions.
 xmfs fd vbp vdd vdd sg13_lv_pmos w=0.3u l=10u
 xmff vss out fd fd sg13_lv_pmos w=2u l=2u
-* 5 um wide for 10 to 30 fA at ss_cold and 10 nA. Only its gate is on fb.
-xmi fd fb fd vss sg13_lv_nmos w=5u l=0.13u
+* 7.5 um wide, so that it outweighs Mfb's tunnelling at 10 nA at tt and ss_cold. 10 um won there
+* too but took the adaptation corner at ff, 70 C, 1.14 V to 0.50 Hz. Only its gate is on fb.
+xmi fd fb fd vss sg13_lv_nmos w=7.5u l=0.13u
 
 * Adaptive element
 * Expansive for current from fb to out, which is the direction of the net leakage. The body

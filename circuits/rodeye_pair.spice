@@ -10,8 +10,8 @@
 .subckt rodeye_pair_open vdd vss iref pd_a pd_b src_a src_b out_a out_b fbk_a fbk_b cmp_clk swap half
 + trim4 trim3 trim2 trim1 trim0 cmp_out
 
-xbias vdd vss iref vbp vbd vfd_a vfd_b vbe vbf bias
-xcore vdd vss pd_a pd_b src_a src_b out_a out_b fbk_a fbk_b tapd_a tapd_b vbp vfd_a vfd_b vbe vbf core
+xbias vdd vss iref vbp vbd vfd_a vfd_b vbe vbf vbx bias
+xcore vdd vss pd_a pd_b src_a src_b out_a out_b fbk_a fbk_b tapd_a tapd_b vbp vfd_a vfd_b vbe vbf vbx core
 
 * Trim DAC on buffer A
 xdac_a vdd vss vbd tapd_a out_a half trim4 trim3 trim2 trim1 trim0 trim_dac
@@ -30,6 +30,7 @@ xwvfda vfd_a vss cparasitic c=30f
 xwvfdb vfd_b vss cparasitic c=30f
 xwvbe vbe vss cparasitic c=30f
 xwvbf vbf vss cparasitic c=30f
+xwvbx vbx vss cparasitic c=30f
 
 .ends rodeye_pair_open
 

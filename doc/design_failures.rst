@@ -378,3 +378,92 @@ second-order fit traded away its mid-band gain, and its Q no longer described th
 three corners. Fix: the fit stops where the phase first passes −135 deg, Q follows the light by
 its own power law, and the output-level law is gone (doc/model.md). The step error reads 4.4,
 4.8 and 4.9% at tt, ss_cold and ff_hot on the extracted core.
+
+Amplifier window over 30 pA to 10 nA
+------------------------------------
+
+Run at the ends of the light range, the pixel of commit ded9249 left Mn's drain (amp) at
+202 mV at ff, 70 C, 30 pA, against the 240 mV that keeps the stack saturated, and the load
+27 mV at ss, 0 C, 1.14 V, 10 nA, against 100 mV (levels bench, extracted core). amp is the
+pixel output plus the follower's shift, and that shift tracked the lv nMOS threshold and its
+body effect, so it spread from 154 to 412 mV. The attempts below ran as `signoff sim` of the
+levels and loop benches on the schematic core in a scratch copy, which is not kept. Each
+gives amp at ff, 70 C, 30 pA and at ss, 0 C, 10 nA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - amp at ff_hot, 30 pA (mV)
+     - amp at ss_cold, 10 nA (mV)
+   * - none (schematic)
+     - 198
+     - 1099
+   * - follower in an isolated p-well with its bulk on out
+     - 193
+     - 1045
+   * - a second follower sink on a flat bias level, without the well
+     - 225
+     - 1073
+   * - the well and the second sink
+     - 219
+     - 1000
+   * - both, and the injector at 10 um
+     - not run
+     - 955
+   * - both, with the follower as four 0.15 x 10 um devices
+     - 261
+     - 986
+   * - Mfb at 0.6 x 10 um and Mn as four devices
+     - 507
+     - 1120
+
+The body effect of the follower was worth about 60 mV at ss_cold, where out is highest, and
+the flat sink about 65 mV between the two ends. Even so the pixel output at ff, 70 C, 30 pA
+stayed near 40 mV, where the buffer's mirror and both sinks leave saturation, and the loop
+gain there was below 3. A longer Mfb lifted every level but doubled its gate tunnelling on
+fb, so out rose 100 mV above fb at ss, 0 C, 10 nA and the load kept only 20 mV.
+
+Fix: the Mn stack is four 0.15 x 10 um devices in series. Its lower W/L lifts pd by 65 to
+75 mV at every corner, and the pixel output at ff, 70 C, 30 pA with it. The follower is one
+0.6 x 10 um device in an isolated p-well, and a second sink on vbx, a level that moves by only
+40 mV over the corners, carries 2 nA at ss, 0 C and 29 nA at ff, 70 C. The schematic then reads
+amp of 288 mV at ff, 70 C, 30 pA and 969 mV at ss, 0 C, 10 nA, and a pixel output of at least
+149 mV.
+
+Margin at 30 pA
+---------------
+
+At 30 pA the pd pole, the photocurrent's conductance on 0.5 pF, falls near the loop's
+crossover, and the receptor margin read 42.7 deg at tt on the extracted core of commit
+ded9249. With the follower in its well the loop gain rose by about a third, and the schematic
+read 36.0 deg at tt and 32.0 deg at ss_cold at 30 pA. A larger C_comp alone (loop bench at six
+lights on the schematic, scratch copy) gave 40.6 and 37.1 deg at 58 x 58 um and 45.1 and
+41.9 deg at 66 x 66 um, where the crossover at 100 pA fell to 647 Hz and the bandwidth at
+100 pA would miss our 1 kHz. Fix: a 4 x 4 um Miller capacitor from amp to pd splits the two
+poles, so the loop's bandwidth now scales with the light below about 1 nA, and C_comp shrinks
+to 36 x 36 um. The schematic reads 61 to 87 deg from 30 pA to 10 nA at every corner and
+1.64 to 1.66 kHz of bandwidth at 100 pA.
+
+Injector width against the adaptation corner
+--------------------------------------------
+
+The injector must outweigh Mfb's gate tunnelling at 10 nA and 0 C, where Mfb's gate voltage is
+highest, but every femtoampere it injects at 70 C adds to the leakage that sets the adaptation
+corner, and at the ff corner its thinner oxide tunnels several times more. In the scratch copy
+on the schematic, with the follower in its well and the flat sink, 7.5 um left out 3 mV above
+fb at ss, 0 C, 10 nA with a corner of 0.41 Hz at ff, 70 C, 1.14 V, and 10 um put out 13 mV
+below fb there but took the corner to 0.46 Hz, and to 0.50 Hz once Mn was four devices. We keep
+7.5 um. With the final pixel the leak bench (schematic) reads a net of −2.8 fA at ss, 0 C,
+10 nA, so the sign rule is still missed at that one case.
+
+Isolated well in the netlist
+----------------------------
+
+With the kit's isolbox device in the core's schematic, signoff's LVS hands the core to the
+kit's KLayout deck, whose netlist reader there has no device kind for an isolbox, and signoff's
+extraction refuses the cell, since Magic can't extract one. The kit's deck also leaves the
+well's ring pin floating, so with the ring on vdd it reports a mismatch. Fix: the netlist
+carries the follower with its bulk on out and no isolbox, which Magic extracts from the drawn
+well as it is. The well bench adds the isolbox to one schematic pixel and compares, and the
+pending list carries the gap as a tool item.

@@ -7,7 +7,9 @@ After the first cut the plan's adaptive node was revised and reviewed again (fin
 and its description (cases A to E). When the receptor loop was still open at ff_hot, the plan
 gained a level-shifting follower (findings 14 to 16), a fresh reviewer read that revision
 with only the specification (cases F and G), and another read the design as built (cases H
-to K). Each table gives the failing case, its severity,
+to K). The work beyond the specification (the light range, a preset input, the other blocks
+drawn and a direction stage) was reviewed as a plan (findings 17 to 21), and a fresh reviewer
+read the plan's part on the light range with only the specification (cases L to O). Each table gives the failing case, its severity,
 what we did about it and the test or run that covers it. Figures name the run that made them
 and say whether it simulated the schematic or the extracted core.
 
@@ -349,3 +351,88 @@ to fb, and by hand. Its figures are its own, and ours name our runs.
        (drift bench, commit f2c64d6), where the pixels' own offset moves with temperature
        (doc/design_failures.rst, Trimmed offset drift on one sample).
      - trim_drift stretch row
+
+Review of the work beyond the specification
+-------------------------------------------
+
+The plan for the light range, the preset input, the drawn bias, DAC and comparator and the
+direction stage was reviewed before that work began. Only the light range is built so far, so
+the rows for findings 17 to 19 name the runs that the preset input will need.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run
+   * - 17
+     - A preset that pulls vga to vss makes the element's replica draw 0.4 to 0.7 uA from out,
+       so amp goes to the rail, the loop opens and fb lands about 200 mV below its operating
+       point.
+     - high
+     - Not built yet. The preset input must leave vga referred to out and keep out within
+       20 mV of its value without preset.
+     - power-up bench with preset at tt, ss_cold and ff_hot (not yet built)
+   * - 18
+     - With the element conducting 12 to 208 nS its pole and zero land on the loop's crossover,
+       about 27 deg at ss, 0 C, 1 nA.
+     - high
+     - Not built yet. The element's conductance in preset stays between 0.1 and 3 nS.
+     - loop bench with preset held (not yet built)
+   * - 19
+     - A preset inside the trim controller either overlaps the search or costs about 2,900 s of
+       CPU in every trim run.
+     - high
+     - Not built yet. preset will be a top-level input, and the trim controller and its benches
+       stay as they are.
+     - trim rows unchanged; power-up bench (not yet built)
+   * - 20
+     - Raising I_0 evenly to pull out − fb toward −70 mV at ss, 70 C lifts the adaptation corner
+       at ff, 70 C, 1.14 V to about 0.51 Hz.
+     - high
+     - I_0 is unchanged. The headroom at ff, 70 C comes from the follower's shift and from the
+       four-device Mn stack, which lifts every level of the pixel by 65 to 75 mV.
+     - adaptation and adaptation_low_supply rows; levels bench over 30 pA to 10 nA
+   * - 21
+     - CI time. The run on c712fe1 packed about 6.5 jobs with about 270 s of wall time left,
+       and new benches add to it.
+     - medium
+     - The loop bench's three extra lights add about 6 s a run, the well bench is an operating
+       point, and no block run was added. The README records the time of each CI run.
+     - CI wall time in the README
+   * - L
+     - At ff, 70 C, 30 pA the pixel output sits at 44 mV, so the follower's sink, the element
+       replica's sink and the buffer's mirror all leave saturation, and a larger shift can't
+       help, since it moves amp and not out.
+     - high
+     - The Mn stack is four 0.15 x 10 um devices, whose lower W/L lifts pd and every level above
+       it by 65 to 75 mV. The follower's shift was cut to match, so amp at ss_cold stays where it
+       was. The levels bench prints each sink's drain-source voltage.
+     - sink_headroom, buffer_follow and amp_headroom rows (levels bench over 30 pA to 10 nA)
+   * - M
+     - C_comp alone can't give 45 deg at 30 pA and 1 kHz of bandwidth at 100 pA, since both
+       follow the pd pole. The schematic gave 45.8 deg at 30 pA with 1.6 times C_comp and
+       962 Hz at 100 pA.
+     - medium
+     - A 4 x 4 um Miller capacitor from amp to pd splits the amp pole from the pd pole, and
+       C_comp shrank to 36 x 36 um.
+     - range_margin, range_margin_low_supply, bandwidth and bandwidth_target rows
+   * - N
+     - The plan compared level-shift candidates at a gate voltage of 0.8 V. In the pixel the
+       follower's source sits near out, and its body effect adds about 80 mV at ff, 70 C.
+     - low
+     - Candidates were compared in the pixel, on the levels bench. That showed the body effect at
+       ss_cold, where out is highest, so the follower now sits in an isolated p-well with its
+       bulk on out.
+     - levels bench; well bench for the well's junctions
+   * - O
+     - A sink current that grows 13 times with temperature does not fit the 17 nA left under the
+       quiescent limit, and at ss, 0 C its follower pole falls near the crossover.
+     - medium
+     - The second sink on the flat level vbx carries 11 nA at tt, 27 C and the tracking sink
+       3 nA, so the pair draws about what the old 14 nA sink drew. At ss, 0 C the sinks carry
+       5 nA together, and the Miller capacitor keeps the margin.
+     - quiescent row; range_margin rows at ss_cold

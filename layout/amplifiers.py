@@ -6,22 +6,51 @@ import klayout.db as db
 
 from kit import DBU, um
 
-# Outline and bands, in um from the cell's lower left corner
-CENTRE = 22.75
-WIDTH = 2 * CENTRE
+# Outline and bands, in um from the cell's lower left corner. The width follows from the upper
+# band below.
 TOP = 39.0
 BAND_B = 3.0
 BAND_M = 16.5
 BAND_T = 30.2
 
-# Level-shifting follower and its sink, each a chain of devices in series, as in circuits/photoreceptor.spice
-FOLLOWERS = 2
-FOLLOWER_W = 0.2
+# Device sizes, as in circuits/photoreceptor.spice
+MN_W = 0.15
+MN_L = 10
+LOAD_W = 2
+LOAD_L = 8
+MFB_W = 0.6
+MFB_L = 5
+INJECTOR_W = 7.5
+INJECTOR_L = 0.13
+FOLLOWER_W = 0.6
 FOLLOWER_L = 10
 SINK_W = 1
 SINK_L = 10
+SINK_X_W = 0.45
+SINK_X_L = 10
+MILLER_SIDE = 4
 
-# Spines, the vertical Metal3 of each net, as distances from the centre line
+# Upper band from the centre line outwards: Mfb, the injector, the two follower sinks lying along
+# the cell, their ties, and the level-shifting follower in its isolated well
+# A lying device's diffusion reaches at most 0.74 um beyond its gate length, with its contacts.
+ENDS = 0.74
+INJECTOR_U = 0.3 + MFB_W + 0.68
+SINK_U = INJECTOR_U + INJECTOR_W + 1.0
+SINK_END = SINK_U + max(SINK_L, SINK_X_L) + ENDS
+TIE_U = SINK_END + 0.4
+
+# Isolated well of the follower, the kit's isolbox. Its NWell ring is 1.05 um wide, and the well's
+# diffusion must stay at least 0.59 um inside the ring, since the PCell draws nBuLay 0.4 um inside
+# the ring's outer edge and nBuLay must enclose that diffusion by 1.24 um (nmosi.b).
+ISO_RING = 1.05
+ISO_MARGIN = 0.65
+ISO_U = TIE_U + 1.0
+ISO_L = math.ceil((FOLLOWER_L + ENDS + 2 * ISO_MARGIN + 2 * ISO_RING) * 10 - 1e-6) / 10
+CENTRE = ISO_U + ISO_L + 1.5
+WIDTH = 2 * CENTRE
+
+# Spines, the vertical Metal3 of each net, as distances from the centre line. vbf has its spine on
+# pixel B's side and vbx on pixel A's, both well clear of pd's, since both pixels' sinks hang on them.
 SPINE = {
     "vfd": 0.6,
     "vbp": 1.6,
@@ -35,13 +64,18 @@ SPINE = {
     "vss": 8.0,
     "src": 10.3,
     "pd": 12.2,
-    "vbf": 13.2,
+    "vbf": SINK_U + 4.5,
+    "vbx": SINK_U + 4.5,
 }
 
-# The level-shifting followers and their sinks lie along the cell from here outwards, inside the
-# ties of the upper band
-FOLLOWER_U = 10.5
-TIE_U = CENTRE - 1.5
+# Mn devices of both pixels, from the centre line outwards on each side. Both pixels have their
+# centroid on the centre line, and the cell stays mirror-symmetric.
+MN_U = [0.55, 1.75, 2.95, 4.15]
+MN_ORDER = {-1: ["a2", "b3", "b4", "a1"], 1: ["a3", "b2", "b1", "a4"]}
+
+# Miller capacitor's MIM, its outer edge 1.4 um inside pd's spine and its top above amp's start
+MILLER_U = SPINE["pd"] - 1.4 - MILLER_SIDE
+MILLER_Y = 10.6
 
 # The line of the vdd well's ties, where vdd meets Metal2
 VDD_Y = 28.0
@@ -158,13 +192,6 @@ def bridge(d, side, lower, upper, u):
     return (y1 + y2) / 2
 
 
-def node(chain, device, k):
-    """The pad of a device in a series chain where node k lies, node k joining devices k - 1 and k.
-
-    Nodes alternate between the chain's ends, and the last one is at the outer end."""
-    return chain[device]["pads"][1 - (len(chain) - k) % 2]
-
-
 def centre(box):
     return (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
 
@@ -178,42 +205,71 @@ def draw(kit):
     d = Drawer(kit, cell)
     both = (-1, 1)
 
-    # Mn stacks, common centroid: mn1 A, mn2 B, mn1 B, mn2 A from left to right
+    # Mn stacks, common centroid: A1 B4 B3 A2 A3 B2 B1 A4 from left to right
     mn = {}
     for side in both:
-        mn[(side, "outer")] = d.mos(side, "nmos", 0.15, 10, 2.85, BAND_B)
-        mn[(side, "inner")] = d.mos(side, "nmos", 0.15, 10, 0.85, BAND_B)
-    pd_a_tabs = [d.tab(side, mn[(side, "outer")], 9.4) for side in both]
-    pd_b_tabs = [d.tab(side, mn[(side, "inner")], 7.4) for side in both]
-    d.hwire("Metal1", -1, pd_a_tabs[0], -pd_a_tabs[1], 9.4)
-    d.hwire("Metal1", -1, pd_b_tabs[0], -pd_b_tabs[1], 7.4)
+        for u, name in zip(MN_U, MN_ORDER[side]):
+            mn[name] = (side, d.mos(side, "nmos", MN_W, MN_L, u, BAND_B))
+    pd_tabs = {name: d.tab(side, device, 9.4 if name[0] == "a" else 7.4) for name, (side, device) in mn.items()}
+    d.hwire("Metal1", -1, pd_tabs["a1"], -pd_tabs["a4"], 9.4)
+    d.hwire("Metal1", -1, pd_tabs["b4"], -pd_tabs["b1"], 7.4)
 
-    # Mn nodes: B's across the inner pair, A's looped below it
-    y_pad = centre(mn[(-1, "inner")]["pads"][0])[1]
-    inner = pad_u(mn[(-1, "inner")]["pads"][0])
-    d.box("Metal1", -1, inner, y_pad - 0.08, -inner, y_pad + 0.08)
-    for side in both:
-        d.vwire("Metal1", side, pad_u(mn[(side, "outer")]["pads"][0]), y_pad, 2.4, 0.26)
-    d.hwire("Metal1", -1, 3.0, -3.0, 2.4)
+    def pad(name, end):
+        side, device = mn[name]
+        box = device["pads"][end]
+        return side, pad_u(box), centre(box)[1]
 
-    # Mn tops: amp of A at the left outer device, amp of B at the right inner one, vss at the others
-    top_y = centre(mn[(-1, "outer")]["pads"][1])[1]
-    d.via(-1, "Metal1", "Metal2", 3.0, top_y)
-    d.hwire("Metal2", -1, 3.0, SPINE["amp"], top_y)
-    d.via(1, "Metal1", "Metal2", 1.0, top_y)
-    d.hwire("Metal2", 1, 1.0, SPINE["amp"], top_y)
+    # Stack nodes. At the bottom B's pairs are neighbours and A's loop below them, at the top
+    # A's pair meets across the centre and B's loops above it.
+    for first, second in (("b4", "b3"), ("b2", "b1")):
+        side, u1, y = pad(first, 0)
+        _, u2, _ = pad(second, 0)
+        d.box("Metal1", side, u1, y - 0.08, u2, y + 0.08)
+    for first, second in (("a1", "a2"), ("a3", "a4")):
+        side, u1, y = pad(first, 0)
+        _, u2, _ = pad(second, 0)
+        d.vwire("Metal1", side, u1, y, 2.4, 0.26)
+        d.vwire("Metal1", side, u2, y, 2.4, 0.26)
+        d.hwire("Metal1", side, u1, u2, 2.4)
+    _, u, top_y = pad("a2", 1)
+    d.box("Metal1", -1, u, top_y - 0.08, -u, top_y + 0.08)
+    _, u, _ = pad("b3", 1)
     for side in both:
+        d.vwire("Metal1", side, u, top_y, 14.0, 0.26)
+    d.hwire("Metal1", -1, u, -u, 14.0, 0.26)
+
+    # Stack ends: amp at A1 and B1, vss at A4 and B4
+    for name in ("a1", "b1"):
+        side, u, _ = pad(name, 1)
+        d.via(side, "Metal1", "Metal2", u, top_y)
+        d.hwire("Metal2", side, u, SPINE["amp"], top_y)
         d.via(side, "Metal2", "Metal3", SPINE["amp"], top_y)
-    for side, key in ((-1, "inner"), (1, "outer")):
-        d.vwire("Metal1", side, pad_u(mn[(side, key)]["pads"][1]), top_y, 14.6, 0.26)
+    for name in ("a4", "b4"):
+        side, u, _ = pad(name, 1)
+        d.vwire("Metal1", side, u, top_y, 14.6, 0.26)
 
     # pd to its spines
-    d.via(-1, "Metal1", "Metal2", pd_a_tabs[0], 9.4)
-    d.hwire("Metal2", -1, pd_a_tabs[0], SPINE["pd"], 9.4)
+    d.via(-1, "Metal1", "Metal2", pd_tabs["a1"], 9.4)
+    d.hwire("Metal2", -1, pd_tabs["a1"], SPINE["pd"], 9.4)
     d.via(-1, "Metal2", "Metal3", SPINE["pd"], 9.4)
-    d.via(1, "Metal1", "Metal2", pd_b_tabs[1], 7.4)
-    d.hwire("Metal2", 1, pd_b_tabs[1], SPINE["pd"], 7.4)
+    d.via(1, "Metal1", "Metal2", pd_tabs["b1"], 7.4)
+    d.hwire("Metal2", 1, pd_tabs["b1"], SPINE["pd"], 7.4)
     d.via(1, "Metal2", "Metal3", SPINE["pd"], 7.4)
+
+    # Miller capacitor over the Mn stacks, between the amp and pd spines. Its top plate goes on pd
+    # and its bottom plate on amp. The bottom plate carries the MIM's stray capacitance to the
+    # substrate and the spines below it, which is nothing beside amp's C_comp, and screens pd from
+    # those spines, so pd keeps only the MIM and a short TopMetal1 tab.
+    miller = kit.pcell("cmim", w=f"{MILLER_SIDE}u", l=f"{MILLER_SIDE}u")
+    for side in both:
+        left = d.x(side, MILLER_U) if side > 0 else d.x(side, MILLER_U + MILLER_SIDE)
+        kit.place(cell, miller, left, MILLER_Y)
+        amp_tab_y = MILLER_Y + MILLER_SIDE - 0.2
+        d.box("Metal5", side, SPINE["amp"] - 0.4, amp_tab_y - 0.4, MILLER_U, amp_tab_y + 0.4)
+        d.via(side, "Metal3", "Metal5", SPINE["amp"], amp_tab_y)
+        pd_y = MILLER_Y + 1.0
+        d.box("TopMetal1", side, MILLER_U + MILLER_SIDE - 1.0, pd_y - 1.0, SPINE["pd"] + 0.9, pd_y + 1.0)
+        d.via(side, "Metal3", "TopMetal1", SPINE["pd"], pd_y)
 
     # Element bias sinks, four long devices in series
     for side in both:
@@ -242,7 +298,7 @@ def draw(kit):
     d.tie("n", -1, -5.6, VDD_Y - 0.2, 5.6, VDD_Y + 0.2)
     for side in both:
         me = d.mos(side, "pmos", 0.15, 10, 0.45, BAND_M)
-        ml = d.mos(side, "pmos", 1, 4, 2.0, BAND_M)
+        ml = d.mos(side, "pmos", LOAD_W, LOAD_L, 2.0, BAND_M)
         mfs = d.mos(side, "pmos", 0.3, 10, 5.35, BAND_M)
         vbp_y = centre(ml["pads"][0])[1] + (centre(ml["pads"][1])[1] - centre(ml["pads"][0])[1]) / 2
         vbp_y = round(vbp_y / 0.005) * 0.005
@@ -322,38 +378,55 @@ def draw(kit):
         d.hwire("Metal2", side, 14.6, SPINE["vga"], top + 0.37)
         d.via(side, "Metal2", "Metal3", SPINE["vga"], top + 0.37)
 
-    # Upper nMOS band: feedback followers as a pair at the centre, injectors beside them, and beyond
-    # them each pixel's sink and level-shifting follower, lying along the cell as one series chain
-    # from vss at the bottom to vdd at the top
+    # Upper nMOS band: feedback followers as a pair at the centre, the injectors beside them, then
+    # each pixel's two follower sinks lying along the cell, and outermost its level-shifting
+    # follower in an isolated well
     sink = lying(kit, SINK_W, SINK_L)
+    extra = lying(kit, SINK_X_W, SINK_X_L)
     follower = lying(kit, FOLLOWER_W, FOLLOWER_L)
     rows = [29.9]
     rows.append(above(rows[-1], sink, sink, BRIDGE_ROOM))
-    rows.append(above(rows[-1], sink, follower))
-    for _ in range(FOLLOWERS - 1):
-        rows.append(above(rows[-1], follower, follower))
-    amp_contact_y = rows[-1] + follower[0] + follower[2] + 0.05
-    amp_y = amp_contact_y + 0.55
-    upper_tie = max(36.6, snap(amp_y + 0.6))
-    cell_top = max(TOP, upper_tie + 2.4)
+    rows.append(above(rows[-1], sink, extra))
+    rows.append(above(rows[-1], extra, extra, BRIDGE_ROOM))
+    fb_y = 33.04
+
+    # out joins the sinks between the two chains, on Metal2 clear of fd's and fb's vias
+    out_y = (rows[1] + sink[0] / 2 + rows[2] + extra[0] / 2) / 2
+    if abs(out_y - fb_y) < VIA_CLEARANCE:
+        out_y = fb_y - VIA_CLEARANCE if fb_y - VIA_CLEARANCE > rows[1] + sink[0] / 2 else fb_y + VIA_CLEARANCE
+
+    # The isolated well's tap lies on out's line, and the follower above it. amp leaves the
+    # follower's gate above the vbx line that crosses the cell.
+    hole_u = ISO_U + ISO_RING
+    hole_y = out_y - ISO_MARGIN - 0.18
+    tap_y = (hole_y + ISO_MARGIN, hole_y + ISO_MARGIN + 0.36)
+    follower_y = snap(tap_y[1] + 0.5)
+    follower_top = follower_y + follower[0]
+    amp_contact_y = follower_top + max(follower[2] + 0.05, 0.18)
+    vbx_y = (rows[2] + extra[0] + extra[2] + rows[3] - extra[1]) / 2
+    amp_y = max(amp_contact_y + 0.55, vbx_y + VIA_CLEARANCE)
+    hole_top = max(follower_top + ISO_MARGIN, amp_y + 0.17 + POLY_SPACE - 0.4)
+    iso_w = math.ceil((hole_top - hole_y + 2 * ISO_RING) * 10 - 1e-6) / 10
+
+    mfb = {side: d.mos(side, "nmos", MFB_W, MFB_L, 0.3, BAND_T) for side in both}
+    vfd_y = centre(mfb[-1]["pads"][1])[1]
+    upper_tie = max(snap(amp_y + 0.6), snap(mfb[-1]["pads"][1][3] + 0.8))
+    cell_top = max(TOP, upper_tie + 2.4, hole_y - ISO_RING + iso_w + 1.5)
     d.tie("p", -1, -TIE_U, 29.0, TIE_U, 29.4)
     d.tie("p", -1, -TIE_U, upper_tie, TIE_U, upper_tie + 0.4)
-    mfb = {side: d.mos(side, "nmos", 0.6, 5, 0.3, BAND_T) for side in both}
-    vfd_y = centre(mfb[-1]["pads"][1])[1]
     for side in both:
         d.via(side, "Metal1", "Metal3", SPINE["vfd"], vfd_y)
-    fb_y = 33.04
     for side in both:
         fb_tab = d.tab(side, mfb[side], fb_y, inward=False)
-        # Injector, its gate joined in poly to the follower's gate contact
-        mi = d.mos(side, "nmos", 5, 0.13, 1.58, fb_y - 0.405)
-        d.box("GatPoly", side, 1.45, fb_y - 0.065, fb_tab, fb_y + 0.065)
+
+        # Injector, its gate joined in poly to the follower's gate contact, and its two strips
+        # joined across the gate under fd's via
+        mi = d.mos(side, "nmos", INJECTOR_W, INJECTOR_L, INJECTOR_U, fb_y - 0.405)
+        d.box("GatPoly", side, INJECTOR_U - 0.13, fb_y - 0.065, fb_tab, fb_y + 0.065)
         d.via(side, "Metal1", "Metal2", fb_tab, fb_y)
         d.hwire("Metal2", side, fb_tab, SPINE["fb"], fb_y)
         d.via(side, "Metal2", "Metal3", SPINE["fb"], fb_y)
-        for strip in mi["pads"]:
-            d.box("Metal1", side, 6.5, strip[1], 6.95, strip[3])
-        d.box("Metal1", side, 6.75, mi["pads"][0][1], 6.95, mi["pads"][-1][3])
+        d.box("Metal1", side, SPINE["fd"] - 0.15, mi["pads"][0][1], SPINE["fd"] + 0.15, mi["pads"][-1][3])
         d.via(side, "Metal1", "Metal3", SPINE["fd"], fb_y)
         src_y = centre(mfb[side]["pads"][0])[1]
         d.via(side, "Metal1", "Metal2", 0.6, src_y)
@@ -361,50 +434,60 @@ def draw(kit):
         d.via(side, "Metal2", "Metal3", SPINE["src"], src_y)
 
     for side in both:
-        chain = [d.mos(side, "nmos", SINK_W, SINK_L, FOLLOWER_U, y, vertical=False) for y in rows[:2]]
-        chain += [d.mos(side, "nmos", FOLLOWER_W, FOLLOWER_L, FOLLOWER_U, y, vertical=False) for y in rows[2:]]
+        # Sinks from the bottom: the vbf pair from vss to out, then the vbx pair from out back to vss
+        chain = [d.mos(side, "nmos", SINK_W, SINK_L, SINK_U, y, vertical=False) for y in rows[:2]]
+        chain += [d.mos(side, "nmos", SINK_X_W, SINK_X_L, SINK_U, y, vertical=False) for y in rows[2:]]
+        inner = [device["pads"][0] for device in chain]
+        outer = [device["pads"][1] for device in chain]
+        d.vwire("Metal1", side, pad_u(outer[0]), centre(outer[0])[1], 29.2)
+        d.vwire("Metal1", side, pad_u(outer[3]), centre(outer[3])[1], upper_tie + 0.2)
+        for a, b in ((inner[0], inner[1]), (outer[1], outer[2]), (inner[2], inner[3])):
+            d.vwire("Metal1", side, pad_u(a), centre(a)[1], centre(b)[1], 0.26)
 
-        # vss from the lower sink to the ties, then fk, out and the followers' inner nodes
-        bottom = node(chain, 0, 0)
-        d.vwire("Metal1", side, pad_u(bottom), centre(bottom)[1], 29.2)
-        for k in range(1, len(chain)):
-            below, upper = node(chain, k - 1, k), node(chain, k, k)
-            d.vwire("Metal1", side, pad_u(below), centre(below)[1], centre(upper)[1], 0.26)
-
-        # out to its spine, above fd's via if the sinks grow up to it
-        out = node(chain, 1, 2)
-        out_u, out_y = pad_u(out), centre(out)[1]
-        if abs(out_y - fb_y) < VIA_CLEARANCE:
-            out_y = fb_y + VIA_CLEARANCE
-        d.via(side, "Metal1", "Metal2", out_u, out_y)
-        d.hwire("Metal2", side, out_u, SPINE["pix"], out_y)
-        d.via(side, "Metal2", "Metal3", SPINE["pix"], out_y)
-
-        # vbf on a poly bridge between the sinks' gates, to its spine on pixel B's side
+        # vbf and vbx on poly bridges between each pair's gates. vbf reaches its spine on pixel B's
+        # side and vbx on pixel A's, and each crosses the cell on Metal2.
         vbf_y = bridge(d, side, chain[0], chain[1], SPINE["vbf"])
         kit.poly_contact(cell, d.x(side, SPINE["vbf"]), vbf_y)
         d.via(side, "Metal1", "Metal3" if side > 0 else "Metal2", SPINE["vbf"], vbf_y)
+        vbx_y = bridge(d, side, chain[2], chain[3], SPINE["vbx"])
+        kit.poly_contact(cell, d.x(side, SPINE["vbx"]), vbx_y)
+        d.via(side, "Metal1", "Metal3" if side < 0 else "Metal2", SPINE["vbx"], vbx_y)
 
-        # amp on bridges between the followers' gates, contacted above the top one near its inner end
-        amp_u = FOLLOWER_U + 0.7
-        for lower, upper in zip(chain[2:], chain[3:]):
-            bridge(d, side, lower, upper, amp_u)
+        # Follower with its source on out at the inner end and its drain on the ring at the outer
+        # end. The p tap holds the well on out, and the ring is on vdd.
+        iso = kit.pcell("isolbox", w=f"{round(iso_w, 3)}u", l=f"{round(ISO_L, 3)}u", cont_ring="O")
+        hole_x = d.x(side, hole_u) if side > 0 else d.x(side, ISO_U + ISO_L - ISO_RING)
+        kit.place(cell, iso, hole_x, hole_y)
+        d.tie("p", side, hole_u + ISO_MARGIN, tap_y[0], ISO_U + ISO_L - ISO_RING - ISO_MARGIN, tap_y[1])
+        mf = d.mos(side, "nmos", FOLLOWER_W, FOLLOWER_L, hole_u + ISO_MARGIN, follower_y, vertical=False)
+        source, drain = mf["pads"]
+        d.vwire("Metal1", side, pad_u(source), centre(source)[1], sum(tap_y) / 2, 0.26)
+        d.box("Metal1", side, pad_u(drain), drain[1], ISO_U + ISO_L - 0.5, drain[3])
+
+        # out from the tap through the sinks to its spine
+        tap_u = hole_u + ISO_MARGIN + 0.5
+        d.via(side, "Metal1", "Metal2", tap_u, out_y)
+        d.via(side, "Metal1", "Metal2", pad_u(outer[1]), out_y)
+        d.hwire("Metal2", side, tap_u, SPINE["pix"], out_y)
+        d.via(side, "Metal2", "Metal3", SPINE["pix"], out_y)
+
+        # amp on the follower's gate, contacted above it
+        amp_u = hole_u + ISO_MARGIN + 1.2
         kit.poly_contact(cell, d.x(side, amp_u), amp_contact_y)
         d.vwire("Metal1", side, amp_u, amp_contact_y, amp_y)
         d.via(side, "Metal1", "Metal2", amp_u, amp_y)
         d.hwire("Metal2", side, amp_u, SPINE["amp"], amp_y)
         d.via(side, "Metal2", "Metal3", SPINE["amp"], amp_y)
 
-        # vdd from the well ties' line, up beyond the chain's outer end
-        drain = node(chain, len(chain) - 1, len(chain))
-        drain_u, drain_y = pad_u(drain), centre(drain)[1]
-        vdd_u = drain_u + 0.55
-        d.via(side, "Metal1", "Metal2", drain_u, drain_y)
-        d.hwire("Metal2", side, drain_u, vdd_u, drain_y)
-        d.vwire("Metal2", side, vdd_u, VDD_Y, drain_y)
+        # vdd from the well ties' line to the ring's lower side
+        ring_y = hole_y - ISO_RING + 0.51
+        vdd_u = ISO_U + 1.5
+        d.via(side, "Metal1", "Metal2", vdd_u, ring_y)
+        d.vwire("Metal2", side, vdd_u, VDD_Y, ring_y)
         d.via(side, "Metal1", "Metal2", 5.3, VDD_Y)
         d.hwire("Metal2", side, 5.3, vdd_u, VDD_Y)
     d.hwire("Metal2", 1, SPINE["vbf"], -SPINE["vbf"], vbf_y)
+    d.hwire("Metal2", 1, SPINE["vbx"], -SPINE["vbx"], vbx_y)
     d.via(-1, "Metal2", "Metal3", SPINE["vdd"], VDD_Y)
 
     # vss from every tie strip to its pin
@@ -416,6 +499,7 @@ def draw(kit):
         (-1, "vbp", 18.84, "vbp"),
         (1, "vbe", 8.4, "vbe"),
         (1, "vbf", vbf_y, "vbf"),
+        (-1, "vbx", vbx_y, "vbx"),
         (-1, "vdd", VDD_Y, "vdd"),
         (1, "vss", 1.7, "vss"),
     ]

@@ -1,7 +1,7 @@
 """Compensation capacitor of one pixel, one MIM device from amp (top plate) to vss (bottom plate)."""
 
 # C_comp is one SIDE x SIDE um cap_cmim, as in circuits/photoreceptor.spice
-SIDE = 50
+SIDE = 36
 
 # The PCell's bottom plate reaches this far beyond the MIM, and a strip on each side holds a via
 PLATE = 0.6

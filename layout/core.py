@@ -29,6 +29,7 @@ TRACKS = [
     ("vfd_b",),
     ("vbe",),
     ("vbf",),
+    ("vbx",),
     ("vdd",),
     ("vss",),
     ("src_a", "src_b"),
@@ -36,7 +37,7 @@ TRACKS = [
 ]
 
 CORE_PORTS = ["vdd", "vss", "pd_a", "pd_b", "src_a", "src_b", "out_a", "out_b", "fbk_a", "fbk_b",
-              "tapd_a", "tapd_b", "vbp", "vfd_a", "vfd_b", "vbe", "vbf"]
+              "tapd_a", "tapd_b", "vbp", "vfd_a", "vfd_b", "vbe", "vbf", "vbx"]
 
 
 def pins(kit, cell):

@@ -1,5 +1,8 @@
+import os
 import shutil
 import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -245,3 +248,85 @@ def test_tian_on_ngspice(tmp_path):
     direct = -voltage_run["v(inr)"]
     usable = np.abs(direct) > 1e-3
     assert np.allclose(loop_gain[usable], direct[usable], rtol=1e-4)
+
+
+ROOT = CASES.parent.parent
+
+
+def loop_run(folder, lights):
+    """A loop bench's run folder, each light's tables from the named case."""
+    for light, name in lights.items():
+        for side in ("v", "i"):
+            shutil.copy(CASES / f"loop_receptor_{name}_{side}.txt",
+                        folder / f"receptor_{side}_{light}")
+    for side in ("v", "i"):
+        shutil.copy(CASES / f"loop_buffer_{side}.txt",
+                    folder / f"buffer_{side}.txt")
+
+
+def loop_margins(folder):
+    path = f"{Path(sys.executable).parent}{os.pathsep}{os.environ['PATH']}"
+    return subprocess.run(["sh", "benches/loop_margins.sh"], cwd=ROOT,
+                          env={**os.environ, "SIGNOFF_DIR": str(folder),
+                               "PATH": path},
+                          capture_output=True, text=True, timeout=120)
+
+
+RANGE = ("30p", "100p", "300p", "1.1n", "3n", "10n")
+
+
+def test_loop_margins_over_the_range(tmp_path):
+    make_cases = load_make_cases()
+    names = ["mid", "bright", "bright", "mid", "bright", "bright"]
+    loop_run(tmp_path, dict(zip(RANGE, names)))
+    result = loop_margins(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures, _ = printed(result.stdout)
+
+    margins = [analytic_receptor(make_cases, name)[1] for name in names]
+    assert figures["range_pm_deg"] == \
+        [pytest.approx(margin, abs=0.1) for margin in margins]
+    assert figures["receptor_pm_deg"] == \
+        [pytest.approx(margin, abs=0.1) for margin in margins[1:4]]
+    assert figures["range_gain"] == [pytest.approx(2.5, rel=0.01)]
+    assert figures["receptor_gain"] == [pytest.approx(2.5, rel=0.01)]
+    assert figures["buffer_pm_deg"] == \
+        [pytest.approx(analytic_margin(make_cases), abs=0.05)]
+
+
+@pytest.mark.parametrize("dim", ["30p", "10n"])
+def test_loop_margins_withhold_only_the_range(tmp_path, dim):
+    make_cases = load_make_cases()
+    lights = dict.fromkeys(RANGE, "bright")
+    lights["1.1n"] = "mid"
+    lights[dim] = "dim"
+    loop_run(tmp_path, lights)
+    result = loop_margins(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures, plain = printed(result.stdout)
+
+    assert set(figures) == {"receptor_pm_deg", "receptor_fc_hz",
+                            "receptor_gain", "range_gain", "buffer_pm_deg",
+                            "buffer_fc_hz"}
+    bright = analytic_receptor(make_cases, "bright")[1]
+    mid = analytic_receptor(make_cases, "mid")[1]
+    assert figures["receptor_pm_deg"] == [pytest.approx(bright, abs=0.1),
+                                          pytest.approx(bright, abs=0.1),
+                                          pytest.approx(mid, abs=0.1)]
+    assert figures["receptor_gain"] == [pytest.approx(2.5, rel=0.01)]
+    assert figures["range_gain"] == [pytest.approx(0.6, rel=0.01)]
+    assert ("range margins not printed, since the loop has no crossover at "
+            f"{dim}") in plain
+
+
+@pytest.mark.parametrize("spoil", ["missing", "garbled"])
+def test_loop_margins_fail_on_a_bad_table(tmp_path, spoil):
+    loop_run(tmp_path, dict.fromkeys(RANGE, "bright"))
+    table = tmp_path / "receptor_i_3n"
+    if spoil == "missing":
+        table.unlink()
+    else:
+        shutil.copy(CASES / "garbled.txt", table)
+    result = loop_margins(tmp_path)
+    assert result.returncode != 0
+    assert "rodeye: error:" in result.stderr

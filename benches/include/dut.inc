@@ -9,3 +9,7 @@ xdut vdd vss iref pd_a pd_b out_a out_b cmp_clk swap half trim4 trim3 trim2 trim
 * The nodeset serves operating points and the initial condition serves transients.
 .nodeset v(xdut.xopen.xcmp.q)=0 v(xdut.xopen.xcmp.q_b)={vdd}
 .ic v(xdut.xopen.xcmp.q)=0 v(xdut.xopen.xcmp.q_b)={vdd}
+
+* Start the pixel outputs mid-range. With the follower's bulk on out, the operating point at
+* ss_cold sometimes failed every gmin and source step without this guess.
+.nodeset v(xdut.xopen.xcore.pix_a)=0.5 v(xdut.xopen.xcore.pix_b)=0.5

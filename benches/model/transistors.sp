@@ -4,6 +4,7 @@ rodeye-pair runs that the model's parameters are fitted to, at one corner
 * and the idle pins ahead of this body.
 xdut vdd vss iref pd_a pd_b out_a out_b cmp_clk swap half trim4 trim3 trim2 trim1 trim0 cmp_out rodeye_pair
 .nodeset v(xdut.xopen.xcmp.q)=0 v(xdut.xopen.xcmp.q_b)={vdd}
+.nodeset v(xdut.xopen.xcore.pix_a)=0.5 v(xdut.xopen.xcore.pix_b)=0.5
 .option method=gear reltol=1e-4 itl1=500
 
 * The step is that of the step bench. Operating points and AC take the DC value.

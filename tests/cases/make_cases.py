@@ -195,6 +195,19 @@ def cases():
         files[f"receptor_{name}_i.txt"] = table(
             ["frequency", "i(vi)"], [frequency, current_run[:, 2]])
 
+        # the same under the loop bench's own names, for benches/loop_margins.sh
+        files[f"loop_receptor_{name}_v.txt"] = table(
+            ["frequency", "v(src_a)"], [frequency, voltage_run[:, 0]])
+        files[f"loop_receptor_{name}_i.txt"] = table(
+            ["frequency", "i(vrx)"], [frequency, current_run[:, 2]])
+
+    frequency = np.logspace(0, 8, 241)
+    voltage_run, current_run = probe_runs(frequency)
+    files["loop_buffer_v.txt"] = table(["frequency", "v(out_a)"],
+                                       [frequency, voltage_run[:, 0]])
+    files["loop_buffer_i.txt"] = table(["frequency", "i(vbx)"],
+                                       [frequency, current_run[:, 2]])
+
     # broken tables
     good = [STAMP, "time v(a)", "0.0 1.0", "1.0 2.0", "2.0 3.0"]
     files["garbled.txt"] = "\n".join(good[:3] + ["1.0 2.O"] + good[4:]) + "\n"
