@@ -192,8 +192,11 @@ first doubled vfd's source (xpfd with m=2). The leak bench with both pixels read
 −7.0 and −4.2 fA at ss_cold, because most of Mfb's gate current at that light is tunnelling
 into its channel, which does not follow vfd. That change was not kept then. Each pixel now has
 its own drain supply (Shared vfd under a bright neighbour, below), which under uniform light
-is the same as the doubled source. The leak bench on commit f2c64d6 reads −1.0 fA at tt and 0 C and −6.1
-and −4.8 fA at ss_cold at 10 nA, and every other case flows into fb.
+is the same as the doubled source. The leak bench on commit f2c64d6 read −1.0 fA at tt and 0 C and −6.1
+and −4.8 fA at ss_cold at 10 nA. The injector then grew from 5 to 7.5 um, the widest that keeps
+the adaptation corner at ff, 70 C, 1.14 V clear of 0.5 Hz (Injector width against the adaptation
+corner, below), and the leak bench on commit 65bd79e reads +10.6 fA at tt and −2.8 and −0.1 fA
+at ss_cold at 10 nA. Every other case flows into fb.
 
 Photodiode tracks beside the pixel outputs
 ------------------------------------------
@@ -260,6 +263,32 @@ multiply its gate tunnelling on fb, 40 to 200 fA at 10 nA, by four and undo the 
 balance and the adaptation corner at 70 C. The trim removes the offset in any case (trim row,
 0.031 to 1.47 mV over 30 samples).
 
+The light-range work then changed the pixel, and we tried again on its schematic in the same
+way, with the follower in its well, the flat sink, the Miller capacitor and the 7.5 um
+injector in place.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Sigma (mV)
+   * - Mn as four 0.15 x 10 um devices in series, load 1 x 4 um
+     - 7.01
+   * - that Mn, and the load 2 x 8 um
+     - 5.93
+   * - that load, and Mn as six 0.2 x 10 um devices in series
+     - 5.89
+   * - that load, and Mn as eight 0.3 x 10 um devices in series
+     - 5.75
+
+We kept the four-device stack and the 2 x 8 um load, which read 6.05 mV on the schematic and
+5.36 mV on the extracted core (offset row, 30 samples at tt, commit 65bd79e). The longer and
+wider stacks cut the sigma by less than 0.3 mV while adding up to 0.3 pF of gate on pd and
+raising pd further, and the output at ss, 0 C, 10 nA is already near the buffer's top. The
+share table in doc/adaptive_node.md now puts Mfb first at 4.64 mV, and a Mfb of 0.6 x 10 um
+doubled its tunnelling on fb, which lifted out 100 mV above fb at ss, 0 C, 10 nA (Amplifier
+window over 30 pA to 10 nA, below).
+
 Compensation capacitor as a MOS gate
 ------------------------------------
 
@@ -303,7 +332,7 @@ was not kept.
 Buffer error at ff_hot in dim light
 -----------------------------------
 
-This one is still open, as the row buffer_follow, after three recorded attempts. At ff, 70 C
+This one stayed open, as the row buffer_follow, through three recorded attempts. At ff, 70 C
 the pixel output sits at 48 mV at 30 pA and 87 mV at 100 pA (levels bench on the extracted core,
 commit f2c64d6), where the buffer's nMOS mirror cannot stay in saturation, and out_a errs by
 14.5 mV at 30 pA and 5.7 mV at 100 pA. The follower made it worse, because Mn's stack now
@@ -322,6 +351,13 @@ A weak-inversion nMOS mirror needs about 4 U_T, 120 mV at 70 C, on its output de
 buffer follows only from about 130 mV of input. Lifting the output at ff, 70 C and 30 pA by the
 80 mV that this needs would take the load's 104 mV of headroom at ss, 0 C, 1.14 V and 3 nA, since
 every level of the pixel moves together over the corners.
+
+Fix: the light-range work separated the two. The four-device Mn stack lifts every level by 65
+to 75 mV, and the follower's shift shrank by as much at ss_cold, where its isolated well removes
+the body effect and its flat sink draws less current (Amplifier window over 30 pA to 10 nA,
+below). The pixel output at ff, 70 C, 30 pA is now 152 mV, and the levels bench on the
+extracted core reads a buffer error of at most 1.24 mV from 30 pA to 10 nA at every corner
+(commit 65bd79e).
 
 DAC span after the reference change
 -----------------------------------
@@ -346,6 +382,13 @@ bench at tt (commit f2c64d6) reads 0.55 to 3.22 mV, and sample 1 holds 0.52, 0.0
 so most of its 3.3 mV of drift from 27 to 70 C is the pixels' own offset moving with
 temperature, not the DAC. The extracted netlist's new device order also gives the 10 samples
 other draws than before the follower, when the row read 0.32 to 1.31 mV.
+
+After the light-range changes the drift bench reads 0.32 to 5.97 mV (signoff run on commit
+65bd79e), and again one sample carries it. Sample 6 trims to code 24 and holds −0.35, 0.75
+and 5.97 mV at 0, 27 and 70 C, and the other nine stay within 1.80 mV. Its correction of about
+13 mV from the mid code accounts for about 1.8 mV of the move, since the LSB follows nU_T, and
+the rest is the pixels' own offset moving with temperature. We have not traced which devices
+of that sample move it.
 
 Shared vfd under a bright neighbour
 -----------------------------------

@@ -409,8 +409,10 @@ the rows for findings 17 to 19 name the runs that the preset input will need.
        help, since it moves amp and not out.
      - high
      - The Mn stack is four 0.15 x 10 um devices, whose lower W/L lifts pd and every level above
-       it by 65 to 75 mV. The follower's shift was cut to match, so amp at ss_cold stays where it
-       was. The levels bench prints each sink's drain-source voltage.
+       it by 65 to 75 mV. The follower's isolated well and its flat sink cut its shift at ss_cold,
+       so amp at ss, 0 C, 10 nA fell from 1113 to 991 mV while out rose. The pixel output at
+       ff, 70 C, 30 pA is 152 mV, the sinks keep 4.9 U_T and the buffer errs by at most 1.24 mV
+       (levels bench, extracted core, commit 65bd79e).
      - sink_headroom, buffer_follow and amp_headroom rows (levels bench over 30 pA to 10 nA)
    * - M
      - C_comp alone can't give 45 deg at 30 pA and 1 kHz of bandwidth at 100 pA, since both
@@ -421,8 +423,9 @@ the rows for findings 17 to 19 name the runs that the preset input will need.
        C_comp shrank to 36 x 36 um.
      - range_margin, range_margin_low_supply, bandwidth and bandwidth_target rows
    * - N
-     - The plan compared level-shift candidates at a gate voltage of 0.8 V. In the pixel the
-       follower's source sits near out, and its body effect adds about 80 mV at ff, 70 C.
+     - The plan compared level-shift candidates at a gate voltage of 0.8 V, where the source sits
+       high and the body effect is large. In the pixel the follower's source sits near out, so
+       at ff, 70 C its shift is about 80 mV below the plan's figure.
      - low
      - Candidates were compared in the pixel, on the levels bench. That showed the body effect at
        ss_cold, where out is highest, so the follower now sits in an isolated p-well with its

@@ -5,8 +5,10 @@ small robots, on IHP SG13G2 at 1.14 to 1.32 V and 0 to 70 C. Its headline figure
 between the two pixels on a 10 Hz grating.
 
 Each pixel is Delbrück's adaptive logarithmic photoreceptor followed by a unity-gain buffer. A
-level-shifting follower inside each receptor loop keeps the amplifier saturated at the fast, hot
-corner, and a MIM capacitor on the amplifier's drain holds the loop's dominant pole. At
+level-shifting follower in an isolated well inside each receptor loop keeps the amplifier
+saturated from 30 pA to 10 nA at every corner, a MIM capacitor on the amplifier's drain holds the
+loop's dominant pole, and a Miller capacitor to the photodiode node keeps the loop stable in dim
+light. At
 production test a small SAR controller trims the DC offset between the two buffered outputs
 through a 5-bit current DAC in buffer A's mirror, reading a StrongARM comparator placed across
 the outputs.
@@ -17,44 +19,50 @@ the outputs.
                          trim_dac      │          │      └─────▲──────┘
  pd_b ─► photoreceptor B ─► buffer B ─┴─► out_b ─┘            │ cmp_clk
                          (DAC copy at 01111)
- iref ─► bias ─► vbp (loads, tails), vbd (DAC units), vfd_a, vfd_b (Mfb drains), vbe (element bias), vbf (follower sinks)
+ iref ─► bias ─► vbp (loads, tails), vbd (DAC units), vfd_a, vfd_b (Mfb drains), vbe (element bias), vbf, vbx (follower sinks)
  clk 10 kHz ─► trim_ctrl ─► trim[4:0], half, swap, cmp_clk, code[4:0], done, fault
 ```
 
 ## Results
 
-The figures come from `signoff run signoff/rodeye_pair.toml` under .ci/run on commit c712fe1, with
-the matched core (both photoreceptors and both buffers) extracted from its layout and the bias,
-DAC and comparator as schematics. doc/datasheet.md gives every figure with its error budget and
+The figures come from `signoff run signoff/rodeye_pair.toml` on commit 65bd79e, with the
+matched core (both photoreceptors and both buffers) extracted from its layout and the bias, DAC
+and comparator as schematics. doc/datasheet.md gives every figure with its error budget and
 curves, and signoff/pending lists each open item with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| phase, 10 Hz grating | 42 to 48 deg | 45.54 | 45.50 | 45.90 |
-| phase_mismatch, 10 samples a corner | 42 to 48 deg | 45.52 to 45.55 | 45.47 to 45.54 | 45.86 to 45.99 |
-| step, +10% from 1 nA | 15 to 45 mV | 24.7 | 20.2 | 27.5 |
-| bandwidth at 100 pA | at least 500 Hz | 1507 | 1526 | 1323 |
-| adaptation at 70 C | at most 0.5 Hz | 0.138 | 0.084 | 0.285 |
-| quiescent | at most 400 nA | 383 | | |
-| trim_span_low and trim_span_high | at most −16, at least 16 mV | −22.2, 23.7 | −20.6, 22.1 | −27.4, 29.8 |
-| trim at 27 C, 10 samples a corner | at most 2 mV | 0.04 to 0.79 | 0.07 to 1.03 | 0.09 to 0.86 |
-| function (code at tt) | at most 2 mV | 0.002 (15) | 0.049 | 0.001 |
-| receptor_margin at 100 pA, 0.3 nA, 1.1 nA | at least 45 deg | 54.6, 70.4, 81.8 | 57.4, 74.4, 88.2 | 63.8, 72.7, 82.6 |
-| buffer_margin | at least 60 deg | 82.3 | 82.9 | 82.6 |
-| model_step | at most 10% | 4.41 | 4.71 | 4.94 |
+| phase, 10 Hz grating | 42 to 48 deg | 45.58 | 45.49 | 45.96 |
+| phase_mismatch, 10 samples a corner | 42 to 48 deg | 45.57 to 45.59 | 45.48 to 45.51 | 45.89 to 46.03 |
+| step, +10% from 1 nA | 15 to 45 mV | 24.9 | 23.0 | 27.6 |
+| bandwidth at 100 pA | at least 500 Hz | 1559 | 1579 | 1542 |
+| adaptation at 70 C | at most 0.5 Hz | 0.146 | 0.082 | 0.334 |
+| quiescent | at most 400 nA | 380 | | |
+| trim_span_low and trim_span_high | at most −16, at least 16 mV | −22.3, 23.8 | −20.9, 22.3 | −28.3, 30.1 |
+| trim at 27 C, 10 samples a corner | at most 2 mV | 0.25 to 0.74 | 0.10 to 0.77 | 0.05 to 0.49 |
+| function (code at tt) | at most 2 mV | 0.015 (15) | 0.0003 | 0.0012 |
+| receptor_margin at 100 pA, 0.3 nA, 1.1 nA | at least 45 deg | 66.1, 69.2, 77.3 | 62.5, 64.0, 71.1 | 71.0, 73.2, 81.1 |
+| buffer_margin | at least 60 deg | 82.4 | 82.9 | 81.9 |
+| model_step | at most 10% | 5.84 | 5.94 | 4.54 |
 | logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 | | |
 | flow_violations, flow_setup, flow_hold | 0, at least 0 ns | 0, 29,999 ns, 0.118 ns | | |
-| offset_sigma, 30 samples (stretch) | at most 5 mV | 7.94, unmet | | |
-| trim_drift, 10 samples (stretch) | at most 3 mV | 0.55 to 3.22, unmet on one sample | | |
-| rows of our own, all corners | their limits | met but buffer_follow (14.5 mV at ff_hot against 2 mV) | | |
+| offset_sigma, 30 samples (stretch) | at most 5 mV | 5.36, unmet | | |
+| trim_drift, 10 samples (stretch) | at most 3 mV | 0.32 to 5.97, unmet on one sample | | |
+| range_margin, 30 pA to 10 nA (our own) | at least 45 deg | 66.1 | 62.5 | 71.0 |
+| range_gain, 30 pA to 10 nA (our own) | at least 3 | 15.5 | 6.78 | 6.31 |
+| other rows of our own, all corners | their limits | met | met | met |
 
-Every row of the specification is met at every corner and sample. doc/datasheet.md lists the
-rows of our own: the receptor's margin and loop gain at 70 C and 1.14 V, the adaptation at
-100 pA and 30 pA, the amplifier's and the load's headroom, the buffer's error, a pixel's move
-under a bright neighbour, the bias accuracy and the trim under shot noise. The same CI run ended
-SIGNOFF PASS for the drawn core alone (`signoff/core.toml`: DRC, LVS, extraction and our own row
-core_step) and SIGNOFF OPEN for the pair, with every planted fault caught and buffer_follow the
-one open row. Only a run whose last line is SIGNOFF PASS is signed off.
+Every row of the specification is met at every corner and sample, and so is every row of our
+own, over the whole light range of 30 pA to 10 nA. doc/datasheet.md lists the rows of our own:
+the receptor's margin and loop gain from 30 pA to 10 nA and at 70 C and 1.14 V, the adaptation
+at 100 pA and 30 pA, the headroom of the amplifier, the load and the sinks, the buffer's error,
+a pixel's move under a bright neighbour, the bias accuracy, the follower well's effect and the
+trim under shot noise. The same run ended SIGNOFF PASS with every planted fault caught, and so
+did `signoff run signoff/core.toml` for the drawn core alone (DRC, LVS, extraction and our own
+row core_step). Only a run whose last line is SIGNOFF PASS is signed off. The stretch rows
+offset_sigma and trim_drift stay open, and so does a tool item: the follower's isolated well is
+drawn, but the sign-off LVS and extraction can't carry the kit's isolbox device, so the well
+bench stands in for its junctions.
 
 The main job trims the whole circuit under trim_ctrl at the typical corner and prints the code
 and the residual offset. The second command builds everything and runs the tests of the

@@ -12,7 +12,7 @@ With swap low, in_a drives plus and in_b drives minus. With swap high they are e
 
 ## Design choices
 
-The comparator was designed for inputs between 0.15 V and 0.7 V, and every bench and figure below stays in that range. Over the whole light range, 30 pA to 10 nA, the levels bench on the extracted core puts the pixel outputs between 48 mV (ff, 70 C, 30 pA) and 693 mV (ss, 0 C, 10 nA). The buffered outputs that reach the comparator span 62 to 692 mV, since buffer A's output sits 14.5 mV above its input at the low end. No comparator bench has been rerun below 0.15 V, so its trip point, offset, kick and decision time between 62 mV and 0.15 V are not known. An nMOS pair of this kit would see 0.15 V of gate drive or less at the low end and barely conduct. A pMOS pair has up to 0.44 V of source-gate voltage at 0.7 V and 1.14 V, enough to conduct in moderate inversion, and about 1 V at the low end. The StrongARM therefore uses a pMOS input pair with the tail at vdd and the reset switches at vss.
+The comparator was designed for inputs between 0.15 V and 0.7 V, and every bench and figure below stays in that range. Over the whole light range, 30 pA to 10 nA, the levels bench on the extracted core puts the pixel outputs between 152 mV (ff, 70 C, 30 pA) and 773 mV (ss, 0 C, 10 nA), and `make crossed` reaches 789 mV at ss, 0 C, 1.32 V (commit 65bd79e). The buffers follow within 1.24 mV. No comparator bench has been run above 0.7 V, so its trip point, offset, kick and decision time there are not known. The trim at 1 nA and 27 C sees 315 to 608 mV over the corners, inside the simulated range. An nMOS pair of this kit would see 0.15 V of gate drive or less at the low end and barely conduct. A pMOS pair has up to 0.44 V of source-gate voltage at 0.7 V and 1.14 V, enough to conduct in moderate inversion, and about 1 V at the low end. The StrongARM therefore uses a pMOS input pair with the tail at vdd and the reset switches at vss.
 
 The tail is deliberately weak (0.5 x 4 um). It limits the pair current, so the tail node settles low and the pair runs near weak inversion, where its gm/I is high. The pair then builds more gain before the cross-coupled devices act, which lowers their share of the offset. At 0.15 V input the pair source cannot rise far, the pair reaches triode early and the cross-coupled pMOS reach the input at 0.41x (ff_hot). They are therefore sized for area as well.
 
@@ -27,7 +27,7 @@ Logic devices use nMOS at L = 0.13 um and pMOS at L = 0.3 um, the lengths with t
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.14 to 1.32 V |
-| in_a, in_b | in | out_a and out_b, common mode 62 to 692 mV (simulated from 0.15 to 0.7 V only) |
+| in_a, in_b | in | out_a and out_b, common mode 152 to 789 mV (simulated from 0.15 to 0.7 V only) |
 | swap | in | high puts in_b on the + input |
 | clk | in | high evaluates, low resets |
 | out | out | 1 when + is above −, held until the next evaluation |
@@ -141,7 +141,7 @@ Ranges cover common modes from 0.15 V to 0.7 V. With clk low the StrongARM itsel
 ## Not checked
 
 - Noise, since the transient benches carry none.
-- Common modes below 0.15 V, which the buffered outputs reach in dim light at 70 C (62 mV at ff, 70 C, 30 pA).
+- Common modes above 0.7 V, which the buffered outputs reach at ss, 0 C above about 3 nA (773 mV at 10 nA and 1.14 V, 789 mV at 1.32 V).
 - With the real buffers attached (see below), mismatch, other light levels, and the trip point soon after a trim step of one or more codes.
 - Layout parasitics, well proximity and the layout of the pair and the latch.
 - The sf and fs corners, and combinations such as ss at 70 C or ff at 0 C.

@@ -129,12 +129,12 @@ The bench then runs the step of the step bench on the transistors and on the mod
 
 | Corner | gain_transient_v (V) | gain_dc_v (V) | f_hp_hz | f0_hz | f0_exponent | q | q_exponent | step_error_pct |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.258 | 0.0382 | 0.0525 | 2505 | 0.338 | 0.536 | −0.316 | 4.41 |
-| ss_cold | 0.219 | 0.0341 | 0.0210 | 2571 | 0.341 | 0.531 | −0.304 | 4.55 |
-| ff_hot | 0.289 | 0.0420 | 0.329 | 2462 | 0.363 | 0.542 | −0.258 | 4.87 |
+| tt | 0.263 | 0.0373 | 0.0589 | 3079 | 0.351 | 0.603 | −0.127 | 5.84 |
+| ss_cold | 0.237 | 0.0337 | 0.0259 | 2495 | 0.304 | 0.748 | −0.083 | 5.94 |
+| ff_hot | 0.291 | 0.0403 | 0.341 | 3355 | 0.354 | 0.526 | −0.147 | 4.54 |
 
-The figures come from `signoff sim signoff/rodeye_pair.toml model --corner CORNER --samples 0 --schematic` at each corner, so with the core as its schematic rather than extracted. Under .ci/run on commit c712fe1, with the core extracted, the model_step row reads 4.41, 4.71 and 4.94% at tt, ss_cold and ff_hot, and the planted fault below was caught. The DC slope beside gain_dc_v agrees within 2% at every corner. The largest difference falls 55 to 75 us after the step, where the model rises 0.9 to 1.3 mV ahead of the transistors because it lacks their third pole. From 1 ms on the two agree within 0.45 mV at every corner. The DC level follows gain_dc_v from its 1 nA value in a straight line against the e-folds of light, while the pixel's DC curve flattens at low light. At tt and 30 pA the model's pixel sits at 247 mV where a scratch operating point reads 263 mV, and at ff_hot at 29 mV where it reads 46 mV.
+The figures come from `signoff run signoff/rodeye_pair.toml` on commit 65bd79e, with the core extracted, and in the same run the planted fault below was caught. With the Miller capacitor from amp to pd the receptor's Q moves less with the light, q_exponent −0.08 to −0.15 against −0.26 to −0.32 before the light-range changes, while f0_exponent stays near 0.3 to 0.35. The step error rose from 4.41, 4.71 and 4.94% (CI on commit c712fe1) to the figures above. The remarks that follow come from the model bench on the schematic core on commit c712fe1 and were not checked again on this pixel. The DC slope beside gain_dc_v agreed within 2% at every corner. The largest difference fell 55 to 75 us after the step, where the model rose 0.9 to 1.3 mV ahead of the transistors because it lacks their third pole, and from 1 ms on the two agreed within 0.45 mV at every corner. The DC level follows gain_dc_v from its 1 nA value in a straight line against the e-folds of light, while the pixel's DC curve flattens at low light.
 
 Before the level-shifting follower, the receptor's loop at ff_hot had a low loop gain that rose with Mn's drain voltage, which was the output itself, and the model's transient gain followed its output level through a parameter gain_expansion_per_v. Once the follower closed the loop, the same bench in the same kind of run read step errors of 33.5% at tt and 34.8% at ff_hot, and at ss_cold the fitted growth came out negative, which the model refused. The fit then took the whole band up to 1 MHz, and to follow the third pole it put the section's gain 9 to 12% below the mid-band gain and q near 0.95, so the model settled low and rang where the transistors rise cleanly. The band limit cures that. The gain's growth no longer earns its place. Fitted from 0.5 and 2 nA it read 0.53, −1.43 and 1.28 per volt at tt, ss_cold and ff_hot, and in scratch runs of the earlier model with the new fits it raised the step error from 4.7 to 4.9% at tt and from 5.2 to 6.5% at ff_hot, so we removed it. With q held at its 1 nA value those scratch runs read 4.7, 4.9 and 5.2%, and letting q follow the light gives the figures in the table.
 
-The planted circuit fault tests/faults/output_wire_unit.patch types the estimated wire load on out_a as 15p. Buffer A then adds a pole near the pixel's own, which the model's buffers do not have. On a patched copy the model bench read a step error of 14.0, 14.8 and 14.5% at tt, ss_cold and ff_hot, with the core as its schematic. With the fit on out_a it read only 6.7% at tt and 6.9% at ff_hot, because the section took in the buffer's pole.
+The planted circuit fault tests/faults/output_wire_unit.patch types the estimated wire load on out_a as 15p. Buffer A then adds a pole near the pixel's own, which the model's buffers do not have. On a patched copy the model_step row reads 16.8 to 18.4% over the three corners (fault run of the same signoff run, commit 65bd79e), and it read 14.0, 14.8 and 14.5% with the core as its schematic before the light-range changes. With the fit on out_a it read only 6.7% at tt and 6.9% at ff_hot, because the section took in the buffer's pole.

@@ -75,10 +75,10 @@ The adaptive nodes take minutes to settle after power-up, and a trim started ear
 
 | Run | Corner | Output within 0.2 mV of its final value after |
 |---|---|---|
-| `make powerup` | tt, 1.2 V, 27 C | 53.4 s |
-| `signoff sim signoff/rodeye_pair.toml powerup --corner ss_cold --samples 0 --at temp=27` | ss, 1.14 V, 27 C | 256 s |
+| `make powerup` | tt, 1.2 V, 27 C | 33.8 s |
+| `signoff sim signoff/rodeye_pair.toml powerup --corner ss_cold --samples 0 --at temp=27` | ss, 1.14 V, 27 C | 140 s |
 
-Both runs simulate the extracted core on commit f2c64d6. Without mismatch the two outputs move together, so their difference settles sooner (204 s at ss) and tells less. We therefore size the wait from each output. The production value is wait_exp = 23, which gives 2^23 clocks or 839 s at 10 kHz, 3.3 times the ss figure. 2^22 clocks would give only 1.6 times, and the charging current follows the element's spread and the supply. ff at 27 C and mismatch samples were not run. The trim benches start from the operating point and keep wait_exp = 3. The wait is long because fb charges through the element alone. A switch that presets fb would shorten it, at the cost of a device and its leakage on fb.
+Both runs simulate the extracted core on commit 65bd79e. Without mismatch the two outputs move together, so their difference settles sooner (106 s at ss) and tells less. We therefore size the wait from each output. The production value is wait_exp = 23, which gives 2^23 clocks or 839 s at 10 kHz, 6.0 times the ss figure. It was chosen when the ss figure was 256 s, before the light-range changes to the pixel, and 2^22 clocks (419 s, 3.0 times) would now do. We have kept 23 until the preset input is built, since the charging current follows the element's spread and the supply. ff at 27 C and mismatch samples were not run. The trim benches start from the operating point and keep wait_exp = 3. The wait is long because fb charges through the element alone. A switch that presets fb would shorten it, at the cost of a device and its leakage on fb.
 
 ## Number of votes
 
@@ -86,13 +86,13 @@ The noise bench (benches/noise.sp) runs .noise on out_a − out_b at the compara
 
 | Corner | LSB (mV) | Noise, 0.01 Hz to 10 MHz (mV rms) | Below 60 Hz (mV rms) | Above 60 Hz (mV rms) | Votes needed |
 |---|---|---|---|---|---|
-| tt | 1.44 | 1.29 | 0.98 | 0.84 | 4.29 |
-| ss_cold | 1.39 | 1.20 | 0.93 | 0.75 | 3.62 |
-| ff_hot | 1.72 | 1.24 | 0.87 | 0.89 | 3.36 |
+| tt | 1.42 | 1.07 | 0.67 | 0.83 | 4.28 |
+| ss_cold | 1.31 | 1.03 | 0.68 | 0.77 | 4.35 |
+| ff_hot | 1.76 | 1.09 | 0.61 | 0.91 | 3.34 |
 
-Near the balance point a majority of N decisions, each with Gaussian noise of sigma σ, decides like one decision with σ √(π/2N). The rounded mean of the two searches divides that by √2. For the fast noise to move the code by less than a quarter LSB at one sigma, N must be at least 4π (σ/LSB)². tt needs 4.29, so VOTES is 5, which gives 0.23 LSB there. The figures come from `signoff sim signoff/rodeye_pair.toml noise --corner C --samples 0` on the extracted core at each corner on commit f2c64d6. Before it, tt needed 6.8 votes and VOTES was 7.
+Near the balance point a majority of N decisions, each with Gaussian noise of sigma σ, decides like one decision with σ √(π/2N). The rounded mean of the two searches divides that by √2. For the fast noise to move the code by less than a quarter LSB at one sigma, N must be at least 4π (σ/LSB)². ss_cold needs 4.35, so VOTES stays 5, which gives 0.23 LSB there. The figures come from `make noise` (the noise bench at each corner, without mismatch) on the extracted core on commit 65bd79e. On commit f2c64d6 tt needed 4.29 votes, and before that 6.8, when VOTES was 7.
 
-The part below 60 Hz is 0.98 mV rms (0.68 LSB) at tt and no number of votes reduces it, because the trim stores the noise of its own moment in the code. It is the largest noise term of the trimmed offset. The comparator's own noise is not in the .noise run, because the clocked latch has no small-signal operating point. The votes also set the CPU time of every whole-circuit trim, which the section on run time gives.
+The part below 60 Hz is 0.67 mV rms (0.47 LSB) at tt and no number of votes reduces it, because the trim stores the noise of its own moment in the code. It is the largest noise term of the trimmed offset. The comparator's own noise is not in the .noise run, because the clocked latch has no small-signal operating point. The votes also set the CPU time of every whole-circuit trim, which the section on run time gives.
 
 ### Trim under shot noise
 
@@ -100,7 +100,7 @@ The trim_noise bench (benches/trim_noise.sp) runs the same whole-circuit trim at
 
 ## Run time of a trim
 
-A whole-circuit trim at tt with the extracted core took 105 s of CPU in one run of `signoff sim signoff/rodeye_pair.toml trim --corner tt --samples 0` on commit 6ca2795, with one other single-threaded simulation on the machine, and 150 s in an earlier run beside four other jobs. The same command took 141 and 152 s on commit 501a37d with nothing else running, before the follower. The trim now takes 11,315 time points against 14,906 then. The follower and its sink added four devices and one MIM capacitor a pixel, the bias cell 15 devices, and the larger divider 108 capacitor units. Two votes fewer (VOTES = 5, from the noise bench) and the shorter run (8 ms instead of 10 ms, since done now rises at 7.35 ms) pay for them. The aim of 100 s is still missed by a few percent, so it stays on the open list.
+A whole-circuit trim at tt with the extracted core took 72 s of CPU in one run of `signoff sim signoff/rodeye_pair.toml trim --corner tt --samples 0` on commit 65bd79e, beside other jobs on the machine, within the aim of 100 s. On commit 6ca2795 the same command took 105 s, and 141 and 152 s on commit 501a37d with nothing else running, before the follower. The follower and its sink added four devices and one MIM capacitor a pixel, the bias cell 15 devices, and the larger divider 108 capacitor units. Two votes fewer (VOTES = 5, from the noise bench) and the shorter run (8 ms instead of 10 ms, since done now rises at 7.35 ms) paid for them. We have not traced why the light-range changes made the trim faster, though they removed one follower device a pixel and shrank C_comp.
 
 We profiled one run with `rusage all` before the follower, in a copy of the trim deck on commit 4e1fb06. It took 14,906 accepted and 3,257 rejected time points, 64,135 Newton iterations and 183 s of transient analysis, of which 158 s went to loading the matrix, that is to evaluating the PSP models of about 220 devices. A clock period without a comparator decision takes about 38 time points and one with a decision about 175, most of them in the 100 ns after each clock edge, where the kit buffer, the StrongARM stage and the latch switch. The time therefore follows the number of decisions and the number of devices, and the matrix solve is only 7% of it.
 
