@@ -2,8 +2,9 @@
 
 * in is the pixel output, out is both the OTA output and the mirror's output-side tap.
 * fbk is the inverting input, joined to out at the top level and broken only by the loop testbench.
-* The photoreceptor output sits between about 0.05 V (ff, 70 C) and 0.7 V (ss, 0 C), below an nMOS
-* pair's input range, so the pair is pMOS.
+* The photoreceptor output sits between about 0.15 V (ff, 70 C) and 0.79 V (ss, 0 C), low for an
+* nMOS pair's input range, so the pair is pMOS. Above about 0.7 V at ss, 0 C the tail leaves
+* saturation (57 mV at 0.75 V input and 1.14 V), and the buffer still follows within 1.3 mV.
 .subckt buffer vdd vss in out fbk tapd vbp
 
 * Tail, two load-sized devices of 27.5 nA from the bias cell

@@ -44,8 +44,9 @@ xccomp amp vss cap_cmim w=36u l=36u
 xcm pd amp cap_cmim w=4u l=4u
 
 * Feedback source follower
-* 3 um2 for 2.3 mV sigma. At W/L 0.12 fb sits about 60 mV higher at ff_hot than with a wide device.
-* At 10 nA its gate tunnels 35 to 195 fA out of fb (leak bench), about what the injector puts in.
+* 3 um2, and its mismatch still adds about 4.6 mV to the untrimmed offset. A larger gate would
+* tunnel more out of fb, 38 to 213 fA at 10 nA today (leak bench), which the injector only just
+* outweighs. At W/L 0.12 fb sits about 60 mV higher at ff_hot than with a wide device.
 * The drain sits on vfd, so that Mfb's output conductance does not feed out back into pd.
 xmfb vfd fb src vss sg13_lv_nmos w=0.6u l=5u
 
@@ -62,8 +63,8 @@ xmi fd fb fd vss sg13_lv_nmos w=7.5u l=0.13u
 
 * Adaptive element
 * Expansive for current from fb to out, which is the direction of the net leakage. The body
-* effect from the vdd well keeps its zero-bias current at 4 to 35 fA over corners and
-* temperature at 1 nA. Its fb diffusion, reverse biased to the well, passes 95 to 235 fA into
+* effect from the vdd well keeps its zero-bias current at 5 to 42 fA over corners and
+* temperature at 1 nA. Its fb diffusion, reverse biased to the well, passes 97 to 215 fA into
 * fb at 70 C (leak bench), which with the injector sets the adaptation corner.
 xme out vga fb vdd sg13_lv_pmos w=0.15u l=10u
 
@@ -78,7 +79,7 @@ xmk3 k2 vbe k3 vss sg13_lv_nmos w=0.3u l=10u
 xmk4 k3 vbe vss vss sg13_lv_nmos w=0.3u l=10u
 
 * Capacitive divider, C_c 36 units and C_g 288 units, A_C = 9 for step margin at ff_hot.
-* C_c is sized for the 110 to 360 fA that flow into fb at ff, 70 C, which set the adaptation
+* C_c is sized for the 140 to 370 fA that flow into fb at ff, 70 C, which set the adaptation
 * corner (at most 0.4 Hz at 1.14 and 1.32 V once the follower raises the loop gain).
 * Separate 10 x 10 um units, with the bottom plate (MINUS) on fb. The model's 55 mOhm
 * top-plate resistor on a femtoampere node stops the operating point from converging.

@@ -25,7 +25,8 @@ the outputs.
 
 ## Results
 
-The figures come from `signoff run signoff/rodeye_pair.toml` on commit 65bd79e, with the
+The figures come from `signoff run signoff/rodeye_pair.toml` on commit 65bd79e, and the CI run
+on commit 559c0ed gave every figure the same to the last digit, with the
 matched core (both photoreceptors and both buffers) extracted from its layout and the bias, DAC
 and comparator as schematics. doc/datasheet.md gives every figure with its error budget and
 curves, and signoff/pending lists each open item with its reason.
@@ -108,13 +109,15 @@ signoff/pending lists each open item with its reason.
 
 ## Run time
 
-The whole of .ci/run on commit c712fe1 took 1530 s of wall time and 9,870 s of CPU on the 8
-cores of this machine, inside the 30-minute aim, in a fresh clone with an empty HOME. The run
-before it, on commit 67adfd1, took 1267 s. The 33 trim runs, the 10 drift runs and the
-shot-noise trim make up most of it. One whole-circuit trim run (`make trim`) took 105 s of CPU
-on one thread at tt with the extracted core on commit 6ca2795, with one other simulation on the
-machine, and 152 s in the fresh clone of commit c712fe1 beside other jobs, against 141 and 152 s
-on commit 501a37d before the follower with nothing else running and the aim of about 100 s. doc/trim_ctrl.md gives how the trim paid for the follower and where its time goes.
+The whole of .ci/run on commit 559c0ed took 1068 s of wall time and about 5,490 s of CPU on the
+8 cores of this machine, inside the 30-minute aim, in a fresh clone with an empty HOME, while one
+other two-thread job shared the machine. Both configurations ended SIGNOFF PASS. The run on
+commit c712fe1 took 1530 s and 9,870 s of CPU. The 33 trim runs, the 10 drift runs and the
+shot-noise trim make up most of it. One whole-circuit trim run (`make trim`) took 88 s of CPU on
+one thread at tt with the extracted core in the same fresh clone, after .ci/run had finished,
+against 105 s on commit 6ca2795 and the aim of about 100 s. doc/trim_ctrl.md gives where its
+time goes. The commit after 559c0ed changes comments in two netlists and documents only, and
+CI was not run again on it.
 
 ## Design notes
 

@@ -2,7 +2,7 @@
 
 rodeye-pair is a trimmed two-pixel adaptive photoreceptor front end on IHP SG13G2, for the elementary motion detectors of an optical-flow chip. Each pixel is Delbrück's adaptive logarithmic photoreceptor with a capacitive divider of A_C = 9, followed by a unity-gain buffer. A level-shifting follower in an isolated well inside each receptor loop keeps the amplifier saturated from 30 pA to 10 nA at every corner, a MIM capacitor on the amplifier's drain holds the loop's dominant pole, and a small Miller capacitor to the photodiode node keeps the loop stable in dim light. At production test a 5-bit current DAC in buffer A's mirror, a StrongARM comparator with swap gates and the trim controller null the offset between the two buffered outputs, and the code goes to fuses. The pair runs from 1.14 to 1.32 V and 0 to 70 C.
 
-Every figure names the run that made it and the view it comes from. Extracted means the matched core (both photoreceptors and both buffers) simulated as extracted from its layout with capacitance, while the bias, DAC and comparator are schematics. Schematic means every block as its schematic. Model means the behavioural model of doc/model.md with its parameters fitted at that corner. Unless a row says otherwise, the figures come from one `signoff run signoff/rodeye_pair.toml` on commit 65bd79e in the working copy, which ended SIGNOFF PASS. The README gives the whole CI run on a later commit, whose circuits and benches are the same.
+Every figure names the run that made it and the view it comes from. Extracted means the matched core (both photoreceptors and both buffers) simulated as extracted from its layout with capacitance, while the bias, DAC and comparator are schematics. Schematic means every block as its schematic. Model means the behavioural model of doc/model.md with its parameters fitted at that corner. Unless a row says otherwise, the figures come from one `signoff run signoff/rodeye_pair.toml` on commit 65bd79e in the working copy, which ended SIGNOFF PASS. The CI run on commit 559c0ed, whose circuits and benches are the same, gave every figure the same to the last digit, and the README gives its time.
 
 The adaptation figures assume no leakage through the MIM capacitors. The kit's cap_cmim model carries none, so the divider, C_comp and the buffers' load capacitors add nothing to the current on fb in any run here.
 
@@ -49,7 +49,7 @@ Noise is not in the limit's check, since ngspice's devices are silent in a trans
 
 ## Light range
 
-Every row below holds from 30 pA to 10 nA of photocurrent at each of the three corners and at the crossings that `make crossed` runs (doc/crossed_corners.md). The loop, levels and adaptation benches run at 30 pA, 100 pA, 0.3 nA, 1.1 nA, 3 nA and 10 nA, and the rows of our own over that range judge the receptor's margin and in-band gain, the headroom of the Mn stack, the pixel load and the sinks, and the buffer's error. Two things are not covered over the whole range. At 10 nA and 0 or 27 C the pixel output rises up to 29 mV above fb at ss_cold, against the rule of one sign of leakage on fb, which no row judges (doc/adaptive_node.md). Above 0.7 V, which the pixel outputs reach above about 3 nA at ss_cold, the comparator has not been simulated. The trim benches run at 1 nA and 27 C, where the outputs sit at 315 to 608 mV over the corners, and production test should trim near that light.
+Every row below holds from 30 pA to 10 nA of photocurrent at each of the three corners and at the crossings that `make crossed` runs (doc/crossed_corners.md). The loop, levels and adaptation benches run at 30 pA, 100 pA, 0.3 nA, 1.1 nA, 3 nA and 10 nA, and the rows of our own over that range judge the receptor's margin and in-band gain, the headroom of the Mn stack, the pixel load and the sinks, and the buffer's error. Two things are not covered over the whole range. At 10 nA and 0 or 27 C the pixel output rises up to 29 mV above fb at ss_cold, against the rule of one sign of leakage on fb, which no row judges (doc/adaptive_node.md). Above 0.7 V, which the pixel outputs reach above about 3 nA at ss_cold, the comparator has not been simulated. The trim benches run at 1 nA and 27 C, where the outputs sit at 315 to 608 mV over the corners, and production test should trim near that light. At the same top end the buffers' tails keep only 57 mV (ss, 0 C, 1.14 V, 10 nA, schematic), below 4 U_T. The buffers still follow within 1.24 mV there, but their loop margin is judged at 1 nA only.
 
 ## Ports
 
