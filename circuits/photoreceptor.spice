@@ -22,7 +22,8 @@ xml amp vbp vdd vdd sg13_lv_pmos w=2u l=8u
 * isolated p-well with its bulk on out. With the bulk on vss its body effect added about 60 mV to
 * the shift at ss, 0 C, where out is highest, and the amp window could not hold from 30 pA to
 * 10 nA. The netlist has no isolbox device, since the sign-off LVS cannot read one, so the
-* well's junctions to vdd are left out. They add a few tens of fF and a few fA to out.
+* well's junctions to vdd are left out. The well bench adds them to one schematic pixel, and out
+* moves by at most 0.03 mV.
 xmf1 vdd amp out out sg13_lv_nmos w=0.6u l=10u
 * Two sinks, each two long devices in series, so they still obey their bias where the lv threshold
 * is near zero. The first carries 3 nA mirrored from the reference. The second has its gates on
@@ -51,14 +52,15 @@ xcm pd amp cap_cmim w=4u l=4u
 xmfb vfd fb src vss sg13_lv_nmos w=0.6u l=5u
 
 * Injector
-* A pMOS follower of out holds fd 0.05 to 0.3 V above fb (leak bench), and an nMOS with its gate
+* A pMOS follower of out holds fd 0.06 to 0.31 V above fb (leak bench), and an nMOS with its gate
 * on fb and its source and drain on fd tunnels through both overlaps into fb. It makes the net
 * leakage flow into fb at 0 and 27 C, where the element's junction is too small to.
 * A few nA are plenty for a follower that drives only the injector's diffusions.
 xmfs fd vbp vdd vdd sg13_lv_pmos w=0.3u l=10u
 xmff vss out fd fd sg13_lv_pmos w=2u l=2u
-* 7.5 um wide, so that it outweighs Mfb's tunnelling at 10 nA at tt and ss_cold. 10 um won there
-* too but took the adaptation corner at ff, 70 C, 1.14 V to 0.50 Hz. Only its gate is on fb.
+* 7.5 um wide, the widest that keeps the adaptation corner at ff, 70 C, 1.14 V clear of 0.5 Hz. It
+* outweighs Mfb's tunnelling at 10 nA at tt, but at ss_cold the net falls 3 fA short (leak
+* bench). 10 um won there too but took the corner to 0.50 Hz. Only its gate is on fb.
 xmi fd fb fd vss sg13_lv_nmos w=7.5u l=0.13u
 
 * Adaptive element
