@@ -510,3 +510,16 @@ well's ring pin floating, so with the ring on vdd it reports a mismatch. Fix: th
 carries the follower with its bulk on out and no isolbox, which Magic extracts from the drawn
 well as it is. The well bench adds the isolbox to one schematic pixel and compares, and the
 pending list carries the gap as a tool item.
+
+Operating point at ss_cold with the follower's bulk on out
+----------------------------------------------------------
+
+The first signoff run of the light-range pixel on the extracted core lost three figures at
+ss_cold. The dac bench's operating point at code 31 failed every gmin and source step, the
+model bench's first operating point failed the same way, and one trim sample stopped with
+"timestep too small" at 4.45 ms. A copy of the dac deck converged once pixel B's follower had
+its bulk on vss again, so the follower's bulk on out was the trigger, and the schematic core
+converged with it. Fix: the benches' top level and the model bench's deck give the two pixel
+outputs a nodeset of 0.5 V, a starting guess inside their range at every corner. The dac and
+model benches then solved at ss_cold, the ten trim samples at ss_cold ran through, and the next
+signoff run gave every figure.

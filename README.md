@@ -116,8 +116,8 @@ commit c712fe1 took 1530 s and 9,870 s of CPU. The 33 trim runs, the 10 drift ru
 shot-noise trim make up most of it. One whole-circuit trim run (`make trim`) took 88 s of CPU on
 one thread at tt with the extracted core in the same fresh clone, after .ci/run had finished,
 against 105 s on commit 6ca2795 and the aim of about 100 s. doc/trim_ctrl.md gives where its
-time goes. The commit after 559c0ed changes comments in two netlists and documents only, and
-CI was not run again on it.
+time goes. The commits after 559c0ed change comments in two netlists and documents only, and
+CI was not run again on them.
 
 ## Design notes
 
