@@ -289,6 +289,16 @@ share table in doc/adaptive_node.md now puts Mfb first at 4.64 mV, and a Mfb of 
 doubled its tunnelling on fb, which lifted out 100 mV above fb at ss, 0 C, 10 nA (Amplifier
 window over 30 pA to 10 nA, below).
 
+A separate search on the pixel as it was before the light-range changes, in a scratch copy on
+the schematic, reached 4.41 mV over the row's 30 samples (4.45 mV over 200) with Mn as two
+parallel stacks of four, the load as three parallel stacks of three 1 x 4 um units, Mfb at
+0.72 x 6 um and each buffer mirror's lower device as three 1.5 x 10 um in series. It was not
+carried over. Its Mn of 12 um2 drew 11, 25 and 54 pA of gate current from pd at ss_cold, tt and
+ff_hot, more than the 30 pA at the bottom of the light range (Dark current on pd in
+doc/adaptive_node.md), the larger mirror cost about 5 deg of buffer margin, and at that Mfb the
+net fb leakage at 10 nA turned negative at ff_hot as well unless the injector grew to about
+9 um, which took the adaptation corner at ff, 70 C, 1.14 V to 0.46 Hz.
+
 Compensation capacitor as a MOS gate
 ------------------------------------
 

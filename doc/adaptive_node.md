@@ -60,6 +60,10 @@ From `make levels` on commit 65bd79e. amp is the Mn stack's drain-source voltage
 
 Up to 3 nA out stays below fb at every corner and temperature. At 10 nA and 0 or 27 C it rises above fb at tt (by up to 4 mV) and ss_cold (by up to 29 mV). amp is lowest at 30 pA and the load's voltage at 10 nA, at every corner, so the two ends of the light range bound the window. doc/crossed_corners.md gives the same figures at the crossings of process, supply and temperature.
 
+### Dark current on pd
+
+Mn's gates tunnel current from pd, and Mfb must carry it beside the photocurrent, so it acts as a dark current. With 30 pA of light Mfb carries 39, 52 and 81 pA at ss, 0 C, tt, 27 C and ff, 70 C (operating points of the schematic pixel on commit 02133c9, a scratch copy of the levels deck, not kept), so the dark current is about 9, 22 and 51 pA. The four-device stack has twice the gate area of the two-device stack and sits about 70 mV higher, and the pixel before the light-range changes drew about 3, 6 and 14 pA (a scratch run on its schematic). The benches simulate this current, so every row includes it. Its cost is contrast gain in dim light. A pixel answers a change of light with (U_T/κ) ΔI/(I + I_dark) times A_C, so at 30 pA the response falls to about 77%, 58% and 37% of a dark-free pixel's, and at 1 nA to 95 to 99%. No row judges the response at 30 pA, and the plan's light range does not count this current. A thick-oxide Mn would not tunnel but would lift pd by several hundred millivolts. The item stays on the open list as dark_current.
+
 ## Against the targets
 
 | Target | Status |

@@ -49,7 +49,7 @@ Noise is not in the limit's check, since ngspice's devices are silent in a trans
 
 ## Light range
 
-Every row below holds from 30 pA to 10 nA of photocurrent at each of the three corners and at the crossings that `make crossed` runs (doc/crossed_corners.md). The loop, levels and adaptation benches run at 30 pA, 100 pA, 0.3 nA, 1.1 nA, 3 nA and 10 nA, and the rows of our own over that range judge the receptor's margin and in-band gain, the headroom of the Mn stack, the pixel load and the sinks, and the buffer's error. Two things are not covered over the whole range. At 10 nA and 0 or 27 C the pixel output rises up to 29 mV above fb at ss_cold, against the rule of one sign of leakage on fb, which no row judges (doc/adaptive_node.md). Above 0.7 V, which the pixel outputs reach above about 3 nA at ss_cold, the comparator has not been simulated. The trim benches run at 1 nA and 27 C, where the outputs sit at 315 to 608 mV over the corners, and production test should trim near that light. At the same top end the buffers' tails keep only 57 mV (ss, 0 C, 1.14 V, 10 nA, schematic), below 4 U_T. The buffers still follow within 1.24 mV there, but their loop margin is judged at 1 nA only.
+Every row below holds from 30 pA to 10 nA of photocurrent at each of the three corners and at the crossings that `make crossed` runs (doc/crossed_corners.md). The loop, levels and adaptation benches run at 30 pA, 100 pA, 0.3 nA, 1.1 nA, 3 nA and 10 nA, and the rows of our own over that range judge the receptor's margin and in-band gain, the headroom of the Mn stack, the pixel load and the sinks, and the buffer's error. Two things are not covered over the whole range. At 10 nA and 0 or 27 C the pixel output rises up to 29 mV above fb at ss_cold, against the rule of one sign of leakage on fb, which no row judges (doc/adaptive_node.md). Above 0.7 V, which the pixel outputs reach above about 3 nA at ss_cold, the comparator has not been simulated. The trim benches run at 1 nA and 27 C, where the outputs sit at 315 to 608 mV over the corners, and production test should trim near that light. At the bottom end the Mn stack's gate current adds about 9, 22 and 51 pA of dark current on pd at ss_cold, tt and ff_hot (doc/adaptive_node.md), so at 30 pA a pixel's answer to contrast is 77%, 58% and 37% of a dark-free pixel's. Every row includes it, but no row judges the contrast gain at 30 pA. At the top end the buffers' tails keep only 57 mV (ss, 0 C, 1.14 V, 10 nA, schematic), below 4 U_T. The buffers still follow within 1.24 mV there, but their loop margin is judged at 1 nA only.
 
 ## Ports
 
