@@ -439,3 +439,9 @@ the rows for findings 17 to 19 name the runs that the preset input will need.
        3 nA, so the pair draws about what the old 14 nA sink drew. At ss, 0 C the sinks carry
        5 nA together, and the Miller capacitor keeps the margin.
      - quiescent row; range_margin rows at ss_cold
+   * - 22
+     - The votes of a bit share noise below about 1 kHz, so they average less than rows 2,
+       16 and J assume, and a noisy trim can end above 2 mV.
+     - medium
+     - No change. The datasheet states it.
+     - noise bench

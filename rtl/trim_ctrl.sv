@@ -6,7 +6,7 @@
 // decided by a majority of VOTES comparator decisions. The rounded mean of the
 // two results cancels the comparator offset and becomes the trim code.
 module trim_ctrl #(
-  // Five votes keep the pair noise from moving the code by a quarter LSB.
+  // Comparator decisions a bit
   parameter int VOTES            = 5,
   // Set when cmp_out = 1 with swap low means the code is too high.
   parameter bit HIGH_MEANS_CLEAR = 1'b1

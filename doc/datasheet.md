@@ -34,7 +34,7 @@ The pair without mismatch reads 0.5 to 1.0 deg above 45 deg, against 0.12 to 0.1
 | reserve | 0.4 | |
 | total | 2.0 | 0.046 to 0.77 mV over 30 mismatch samples (extracted) |
 
-Noise is not in the limit's check, since ngspice's devices are silent in a transient. The estimate from .noise, described below, is 0.67 mV rms below 60 Hz at tt, which the trim stores in the code. At one sigma it uses the reserve and more, so the trimmed offset of a real part has about 0.7 mV less margin than the noiseless benches show. With a comparator offset the rounded mean of the two searches can leave up to one LSB (doc/trim_ctrl.md), 1.88 mV at ff_hot, so a part with a large comparator offset can use the whole limit.
+The trim row is judged without noise, since ngspice's devices are silent in a transient. The estimate from .noise, described below, is 0.67 mV rms below 60 Hz at tt, which the trim stores in the code. With the noise bench's noise on its decisions, a trim can end more than 2 mV from balance, so a small share of real parts can trim outside the limit. With a comparator offset the rounded mean of the two searches can leave up to one LSB (doc/trim_ctrl.md), 1.88 mV at ff_hot, so a part with a large comparator offset can use the whole limit.
 
 ## Operating conditions
 
@@ -110,7 +110,7 @@ Rows marked as the project's own are ours, the rest are the specification's. A t
 | bias_accuracy, 1.14 and 1.32 V (our own) | at most 10% | 2.04, 2.45 | 1.71, 2.17 | 4.52, 5.03 | schematic bias cell |
 | well_shift, follower well added (our own) | at most 0.1 mV | 0.0075 | 0.030 | 0.0041 | schematic pixels |
 | well_gain, follower well added (our own) | at most 2% | 0.74 | 0.71 | 0.76 | schematic pixels |
-| trim_noise, seeded shot noise (our own stretch) | at most 2 mV | 0.057 (15) | | | extracted |
+| trim_noise, photodiode shot noise only (our own stretch) | at most 2 mV | 0.057 (15) | | | extracted |
 
 Every row of the specification and every row of our own is met, and the run ended SIGNOFF PASS. The stretch rows offset_sigma and trim_drift are unmet, and signoff/pending gives each open item with its reason, among them the follower's isolated well, whose junctions the sign-off LVS and extraction can't carry, so the well rows stand in for them.
 

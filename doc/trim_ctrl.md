@@ -82,21 +82,21 @@ Both runs simulate the extracted core on commit 65bd79e. Without mismatch the tw
 
 ## Number of votes
 
-The noise bench (benches/noise.sp) runs .noise on out_a − out_b at the comparator input with 1 nA on both pixels and each photodiode's shot noise of 2qI added, since the bench's current source is silent. It also prints the LSB of the 15 to 16 step, the smallest step near the balance point. We split the noise at 60 Hz. The part above changes from one decision to the next and is averaged by the votes. The part below stays nearly constant over the 7 ms of a trim, so it shifts every decision of both searches alike.
+The noise bench (benches/noise.sp) runs .noise on out_a − out_b at the comparator input with 1 nA on both pixels and each photodiode's shot noise of 2qI added, since the bench's current source is silent. It also prints the LSB of the 15 to 16 step, the smallest step near the balance point. We split the noise at 60 Hz. The votes of a bit are 100 us apart, so they average only noise well above 1 kHz. Noise from 60 Hz to about 1 kHz is shared by the five votes of a bit. The part below 60 Hz stays nearly constant over the 7 ms of a trim, so it shifts every decision of both searches alike.
 
-| Corner | LSB (mV) | Noise, 0.01 Hz to 10 MHz (mV rms) | Below 60 Hz (mV rms) | Above 60 Hz (mV rms) | Votes needed |
+| Corner | LSB (mV) | Noise, 0.01 Hz to 10 MHz (mV rms) | Below 60 Hz (mV rms) | Above 60 Hz (mV rms) | Votes by the rule below |
 |---|---|---|---|---|---|
 | tt | 1.42 | 1.07 | 0.67 | 0.83 | 4.28 |
 | ss_cold | 1.31 | 1.03 | 0.68 | 0.77 | 4.35 |
 | ff_hot | 1.76 | 1.09 | 0.61 | 0.91 | 3.34 |
 
-Near the balance point a majority of N decisions, each with Gaussian noise of sigma σ, decides like one decision with σ √(π/2N). The rounded mean of the two searches divides that by √2. For the fast noise to move the code by less than a quarter LSB at one sigma, N must be at least 4π (σ/LSB)². ss_cold needs 4.35, so VOTES stays 5, which gives 0.23 LSB there. The figures come from `make noise` (the noise bench at each corner, without mismatch) on the extracted core on commit 65bd79e. On commit f2c64d6 tt needed 4.29 votes, and before that 6.8, when VOTES was 7.
+Near the balance point a majority of N decisions, each with Gaussian noise of sigma σ, decides like one decision with σ √(π/2N). The rounded mean of the two searches divides that by √2. For the noise above 60 Hz to move the code by less than a quarter LSB at one sigma, N would have to be at least 4π (σ/LSB)². This rule assumes a new noise value at every vote, which holds only for the noise well above 1 kHz, so five votes reduce the noise above 60 Hz by less than the rule says. VOTES is 5 because ss_cold gives 4.35 by the rule. The figures come from `make noise` (the noise bench at each corner, without mismatch) on the extracted core on commit 65bd79e. On commit f2c64d6 the rule gave 4.29 at tt, and 6.8 before that, when VOTES was 7.
 
 The part below 60 Hz is 0.67 mV rms (0.47 LSB) at tt and no number of votes reduces it, because the trim stores the noise of its own moment in the code. It is the largest noise term of the trimmed offset. The comparator's own noise is not in the .noise run, because the clocked latch has no small-signal operating point. The votes also set the CPU time of every whole-circuit trim, which the section on run time gives.
 
 ### Trim under shot noise
 
-The trim_noise bench (benches/trim_noise.sp) runs the same whole-circuit trim at tt with a seeded trrandom current source beside each photodiode. Each source holds Gaussian values for 5 us with a sigma of 5.66 pA, which gives a flat density of 2qI at 1 nA up to about 88 kHz and a new value for every decision. A hold of 1 us gave the same density to 440 kHz at twice the CPU time. The two sources draw independent values. The flicker noise below 60 Hz is not in it, since the bench's sources are white. Its stretch row, trim_noise, holds the residual to the 2 mV of the trim row. The README gives its figure from the last CI run.
+The trim_noise bench (benches/trim_noise.sp) runs the same whole-circuit trim at tt with a seeded trrandom current source beside each photodiode. Each source holds Gaussian values for 5 us with a sigma of 5.66 pA, which gives a flat density of 2qI at 1 nA up to about 88 kHz and a new value for every decision. A hold of 1 us gave the same density to 440 kHz at twice the CPU time. The two sources draw independent values. The bench's sources carry the photodiodes' shot noise alone, so the devices' own noise, most of the noise bench's figure, is not in that trim. Its stretch row, trim_noise, holds the residual to the 2 mV of the trim row. The README gives its figure from the last CI run.
 
 ## Run time of a trim
 
